@@ -1,0 +1,2 @@
+.param k_pg=3
+.param k_pu=3

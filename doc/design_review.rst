@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. Each finding below was fixed in the plan before
+circuits were drawn. The last column names the bench or run that covers the
+fix in this tree, or says "not yet" where that part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 1
+     - The kit's skew sections are named by their own parameters, so the
+       corners meant as weakest write and weakest read were the easiest ones.
+     - serious
+     - Corners fs_cold (weakest write) and sf_hot (weakest read); tracking is
+       judged at both skew sections.
+     - Locked corners; pattern, access and read_snm at fs_cold and sf_hot;
+       bitcell runs at fs and sf.
+   * - 2
+     - A code fixed at tt mistracks at the skews and at ss when the cold loss
+       differs there and one wordline step moves the margin by s < 1.
+     - serious
+     - Cold loss and s measured at tt, fs, sf and ss before sizing the cell.
+     - bitcell bench (README design notes), tracking bench.
+   * - 3
+     - A plain NMOS pair under a PMOS mirror is in triode with its inputs near
+       VDD, so buffer_n has no gain.
+     - serious
+     - Folded-cascode NMOS-input first stage.
+     - loop bench (DC loop gain), step bench.
+   * - 4
+     - An output stage loaded only by leakage has a pole that moves by 10^4
+       over corners and a rail that settles through leakage.
+     - serious
+     - Current-source load on each output stage, switched with the mode.
+     - loop bench, screen bench (settling).
+   * - 5
+     - Flipped cells draw current from a raised VBLL, which an NMOS output
+       can only sink, so VBLL collapses and weak cells escape.
+     - serious
+     - buffer_p's load sources the whole flipped word; VBLL is loaded with a
+       whole-word write in the step bench.
+     - step bench, tracking bench, screen bench.
+   * - 6
+     - WM_N(25 C) - V_low(k) counts the write path's own drop, so the pull-up
+       code comes out about two steps low.
+     - serious
+     - WM_PU = WM_N(25 C) - [V_low(k) - V_low(0)], both levels with the cell
+       attached.
+     - tracking and codes benches; tests/test_codes.py checks that a large
+       path drop does not move the code.
+   * - 7
+     - The step budget gave mean + 3 sigma near 12 mV against 8 mV.
+     - serious
+     - Systematic 3.5 mV, random 1.3 mV; sized input pairs and ladder units.
+     - step_mismatch (20 samples).
+   * - 8
+     - No bench ran the screen in time; rail dips from wordline and write
+       charge were never shown to recover.
+     - serious
+     - screen bench in transient at the fixed codes, project rows on its
+       figures, wordline held for the whole high phase in test, rail
+       decoupling in inversion.
+     - screen bench, rows screen_errors and screen_rail.
+   * - 9
+     - Checkerboard words are 0x00 or 0xFF, so stuck address bits and swapped
+       data bits pass.
+     - serious
+     - Walking-one words and their inverses in the pattern; unique words in
+       the access bench.
+     - pattern and access benches; planted swapped data bit.
+   * - 10
+     - The buffers closed their loop inside the cell, so no loop probe could
+       be placed.
+     - serious
+     - INN port on each buffer, tied to OUT in peat_stepgen.
+     - loop bench.
+   * - 11
+     - Flip-flops, clock and a full-phase wordline exceeded 100 uA.
+     - serious
+     - Self-timed wordline in normal mode, DIN flip-flops clocked on writes
+       only.
+     - supply bench and its breakdown.
+   * - 12
+     - The locked runs were near 30 to 37 minutes of CI and the pattern near
+       ngspice's time limit.
+     - minor
+     - Short mismatch runs, timed pattern, faults on short benches.
+     - CI wall time recorded with each landing.
+   * - 13
+     - A minimum cell leaks about 9 nA at ff_hot, over the 2 uA stretch.
+     - minor
+     - Longer pull-up and wordline-driver PMOS channels.
+     - standby bench (stretch row).
+   * - 14
+     - A PMOS ladder enable switch at mid-supply stays off.
+     - minor
+     - NMOS or transmission-gate middle switch.
+     - step bench.
+   * - 15
+     - SAE was timed at ss_cold, but the sense margin is least at fs_cold.
+     - minor
+     - SAE timed at fs_cold; access_mismatch at tt and fs_cold.
+     - access, access_mismatch.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 16
+     - V_low taken with the measured cell already flipped makes the cell draw
+       current at code k but not at code 0, which understates the step by
+       about 20 mV at code 3.
+     - serious
+     - V_low is taken at both codes with the other seven bits written and the
+       measured cell held at its flip point, so its bitline carries the same
+       current at both codes.
+     - tracking and codes benches.
+   * - 17
+     - Input setup and hold were undefined, and a DIN clock gated after the
+       edge could take the next word from same-edge flip-flops.
+     - serious
+     - Setup and hold in the port table; DIN clock gated by a latch that is
+       transparent while CLK is low, so DIN is taken one gate after CLK; the
+       pattern and access benches change inputs at the setup limit on odd
+       cycles and at the hold limit on even cycles.
+     - pattern and access benches.
