@@ -344,6 +344,20 @@ def margin_sweep(name):
             f"echo \"{name}_mv = $&{name}_mv\""]
 
 
+def state_nodesets():
+    """A checkerboard in every cell but the measured one, which holds a 1."""
+    lines = []
+    for row in range(16):
+        values = []
+        for column in range(2 * BITS):
+            high = 1 if (row, column) == (MEASURED_ROW, 0) else (row + column) % 2
+            cell = f"xarray.xcell_{row}_{column}"
+            values.append(f"v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
+        lines.append(".nodeset " + " ".join(values[:8]))
+        lines.append(".nodeset " + " ".join(values[8:]))
+    return lines
+
+
 def tracking(all_codes):
     """DC margins at -40 C and 25 C on the array, decoder, step generator and write path."""
     title = "PEAT codes: margins at every code" if all_codes else "PEAT tracking: test margins at 25 C against the normal margin at -40 C"
@@ -368,7 +382,9 @@ def tracking(all_codes):
               "* the bitline carries the current of a cell that is still deciding, as at code 0.",
               "VSWEEP SWEEP 0 dc 0.9", "RSWEEP SWEEP BL0 1m",
               "VHOLD HOLD 0 dc 0", f"RHOLD HOLD {STORAGE_NODE} 1T",
-              f".nodeset v({STORAGE_NODE})={{vdd}}", "", ".control", "op", "let vsup = v(VDD)", "let half = vsup / 2"]
+              "* Every cell starts from a stored state, since an operating point from scratch",
+              "* leaves the latches at their metastable point and each sweep step then needs gmin stepping.",
+              *state_nodesets(), "", ".control", "op", "let vsup = v(VDD)", "let half = vsup / 2"]
     row = {f"RA{n}": (MEASURED_ROW >> (n - 1)) & 1 for n in range(1, 5)}
     lines += set_pins(WLEN=1, RDB0=1, RDB1=1, **row)
 
