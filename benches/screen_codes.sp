@@ -1,2 +1,2 @@
-.param k_pg=3
-.param k_pu=3
+.param k_pg=2
+.param k_pu=2

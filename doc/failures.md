@@ -12,3 +12,25 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - buffer_p had 54 dB of loop gain at sf_hot, because the fold current sinks were near saturation. They were lengthened to 24/8 with 16/2 cascodes.
 - The step was 0.86 mV low at code 7. The ladder's middle transmission gate (4/8 um) had about 1.9 kOhm on-resistance with only 0.9 V of drive. It was widened to 24/48 um.
 - A bench parameter named `ln` clashed with ngspice's ln() function and was renamed.
+
+## Bitcell and column
+
+- With a minimum-length pull-up the cell wrote more easily at -40 C than at 25 C (cold loss -7.5 mV at tt), so there was nothing for the screen to track. A 0.42/2 pull-up gives a cold loss of 37 mV. With a pull-up this weak the flip is set by the ratio of the opposite pull-down to its pass gate, so the loss is the same at every process section.
+- The first write-margin deck had no VDD source, so its numbers meant nothing. The source was added.
+- The rotated read-SNM curves read points outside the butterfly, where the forced input lay beyond the rails, and SNM was not monotonic in pull-down width. Points whose forced input leaves 0 to VDD are now masked.
+- bitcell.sp failed because a result vector cannot be created in another plot after an analysis. The result vectors are made in the first plot.
+- In column.sp the DOUT fall measure found nothing at ff_hot, because DOUT fell before its window. The output latch gets an initial condition and the windows open at the clock edges.
+- SAE 1.3 ns after the edge gave a 1.85 V split, and 0.55 ns left ss_cold at 68 mV. The column bench uses 0.65 ns.
+
+## Control and decoder
+
+- The control bench stopped with "timestep too small" on the clock edge after an idle cycle. A series shunt did not help, and the cause was not found. The step is capped at 10 ps in that bench.
+- CLK to PCB was 0.49 ns and CLK to the wordline at 90 % was 1.19 ns at tt, because the PCB driver (PMOS 3 um) was too weak for 150 fF. The driver is now 8/2 um with wider NOR pull-downs, and the wordline driver and NAND2 were widened. CLK to the wordline is now 0.93 ns.
+- WE setup was 337 ps, because the CE and WE latch node drove three gates through a minimum PMOS stack and fell back when CLK rose. An inverter now buffers the storage node and the latch pull-ups are 0.64 um. CE falling setup had the same cause and fix.
+- WLEN to SAE was 0.94 ns, short of the planned 1.0 to 1.2 ns. The chain capacitor was widened from 1.2 to 1.5 um.
+- The control bench generated one instance name twice, read "11 -1" as 10 in a `compose`, and lost vectors made after an analysis. Each was fixed in the bench.
+
+## Integration
+
+- The tracking bench first swept BL0 with a DC sweep over the whole array. The operating point left the 256 latches at their metastable point, with or without `.nodeset`, and every sweep step then took gmin stepping (45 s a step). A source of 1 mOhm in series with one of 1 TOhm also made the matrix ill-conditioned. The sweep is now a slow transient ramp (1 mV/ns) from cells set by `.ic`, and the series elements are 1 Ohm and 1 GOhm.
+- The tracking deck lost its supply level and margins between analyses, because each analysis opens a new plot. Results that later analyses need are kept as control variables.
