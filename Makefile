@@ -19,6 +19,7 @@ pattern: netlists
 # Test codes from the typical-corner sweeps; not run in CI.
 codes: netlists
 	$(PYTHON) scripts/codes.py
+	$(PYTHON) scripts/plot_codes.py
 	$(PYTHON) scripts/gen_benches.py
 
 unit:

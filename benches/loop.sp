@@ -1,4 +1,5 @@
 * step buffer loop gain and phase margin, probe between OUT and INN
+.include ../cells/peat_bitcell.spice
 
 .param code=1 pgmode=1
 
@@ -40,75 +41,78 @@ lprp VBLL INNP 1e6
 cprp INNP SRCP 1
 vprp SRCP 0 dc 0 ac {1-pgmode}
 
-* RAIL LOADS
-* Header, footer, decoupling and wire as in peat_stepgen.
-xmhdr VWL PGON VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmftr VBLL PUONB 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmdcw1 0 VWL 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdcw2 0 VWL 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdcw3 0 VWL 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdcb1 VDD VBLL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdcb2 VDD VBLL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdcb3 VDD VBLL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-cwvwl VWL 0 60f
-cwvbll VBLL 0 60f
-
-* WORDLINE DRIVERS ON VWL
-vsel SELIN 0 0
-xbsel SELIN 0 0 VDD VDD WLBAR sky130_fd_sc_hd__buf_2
-xmwp0 WL WLBAR VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn0 WL WLBAR 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwl WL 0 40f
-xmwp1 IWL1 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn1 IWL1 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp2 IWL2 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn2 IWL2 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp3 IWL3 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn3 IWL3 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp4 IWL4 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn4 IWL4 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp5 IWL5 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn5 IWL5 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp6 IWL6 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn6 IWL6 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp7 IWL7 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn7 IWL7 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp8 IWL8 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn8 IWL8 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp9 IWL9 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn9 IWL9 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp10 IWL10 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn10 IWL10 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp11 IWL11 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn11 IWL11 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp12 IWL12 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn12 IWL12 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp13 IWL13 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn13 IWL13 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp14 IWL14 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn14 IWL14 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp15 IWL15 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn15 IWL15 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ROW DECODER ON VWL
+* Row 0 selected with WLEN high, so one driver holds its wordline on VWL and 15 are idle.
+vrow ROWIN 0 0
+venable ENIN 0 {vdd}
+xbrow ROWIN 0 0 VDD VDD ROW sky130_fd_sc_hd__buf_2
+xben ENIN 0 0 VDD VDD WLEN sky130_fd_sc_hd__buf_2
+xdecoder ROW ROW ROW ROW WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD 0 peat_decoder
+cwl1 WL1 0 40f
+cwl2 WL2 0 40f
+cwl3 WL3 0 40f
+cwl4 WL4 0 40f
+cwl5 WL5 0 40f
+cwl6 WL6 0 40f
+cwl7 WL7 0 40f
+cwl8 WL8 0 40f
+cwl9 WL9 0 40f
+cwl10 WL10 0 40f
+cwl11 WL11 0 40f
+cwl12 WL12 0 40f
+cwl13 WL13 0 40f
+cwl14 WL14 0 40f
+cwl15 WL15 0 40f
 
 * WHOLE-WORD WRITE ON VBLL
-* Stand-in for peat_write_driver and the bitcell, every cell flipped so that the rail sources current.
-vst STIN 0 {vdd}
-xbst STIN 0 0 VDD VDD CG sky130_fd_sc_hd__buf_2
-.subckt bitstandin VBLL WL CG VDD VSS
-xwd BL VDD VBLL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbl BL VSS 100f
-xpg BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd Q CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xpu Q CG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends bitstandin
-xbit0 VBLL WL CG VDD 0 bitstandin
-xbit1 VBLL WL CG VDD 0 bitstandin
-xbit2 VBLL WL CG VDD 0 bitstandin
-xbit3 VBLL WL CG VDD 0 bitstandin
-xbit4 VBLL WL CG VDD 0 bitstandin
-xbit5 VBLL WL CG VDD 0 bitstandin
-xbit6 VBLL WL CG VDD 0 bitstandin
-xbit7 VBLL WL CG VDD 0 bitstandin
+* Eight write drivers write the word of data into row 0 through the column multiplexers.
+* After the cells flip, their pull-downs draw current from the raised VBLL through the pass gates.
+* Column 1 of every bit stays precharged, and its read switches hold the sense nodes there.
+vdata DATAIN 0 0
+xbdata DATAIN 0 0 VDD VDD DATA sky130_fd_sc_hd__buf_2
+xbwd ENIN 0 0 VDD VDD WDEN sky130_fd_sc_hd__buf_2
+xbwr ENIN 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_2
+xbrd ENIN 0 0 VDD VDD RDB0 sky130_fd_sc_hd__buf_2
+xdriver0 DATA WDEN W0 WB0 VBLL VDD 0 peat_write_driver
+xmux0 BL0A BLB0A BL0B BLB0B SL0 SLB0 W0 WB0 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell0 BL0A BLB0A WL0 VDD 0 peat_bitcell
+xprecharge0a BL0A BLB0A VDD VDD peat_precharge
+xprecharge0b BL0B BLB0B 0 VDD peat_precharge
+xdriver1 DATA WDEN W1 WB1 VBLL VDD 0 peat_write_driver
+xmux1 BL1A BLB1A BL1B BLB1B SL1 SLB1 W1 WB1 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell1 BL1A BLB1A WL0 VDD 0 peat_bitcell
+xprecharge1a BL1A BLB1A VDD VDD peat_precharge
+xprecharge1b BL1B BLB1B 0 VDD peat_precharge
+xdriver2 DATA WDEN W2 WB2 VBLL VDD 0 peat_write_driver
+xmux2 BL2A BLB2A BL2B BLB2B SL2 SLB2 W2 WB2 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell2 BL2A BLB2A WL0 VDD 0 peat_bitcell
+xprecharge2a BL2A BLB2A VDD VDD peat_precharge
+xprecharge2b BL2B BLB2B 0 VDD peat_precharge
+xdriver3 DATA WDEN W3 WB3 VBLL VDD 0 peat_write_driver
+xmux3 BL3A BLB3A BL3B BLB3B SL3 SLB3 W3 WB3 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell3 BL3A BLB3A WL0 VDD 0 peat_bitcell
+xprecharge3a BL3A BLB3A VDD VDD peat_precharge
+xprecharge3b BL3B BLB3B 0 VDD peat_precharge
+xdriver4 DATA WDEN W4 WB4 VBLL VDD 0 peat_write_driver
+xmux4 BL4A BLB4A BL4B BLB4B SL4 SLB4 W4 WB4 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell4 BL4A BLB4A WL0 VDD 0 peat_bitcell
+xprecharge4a BL4A BLB4A VDD VDD peat_precharge
+xprecharge4b BL4B BLB4B 0 VDD peat_precharge
+xdriver5 DATA WDEN W5 WB5 VBLL VDD 0 peat_write_driver
+xmux5 BL5A BLB5A BL5B BLB5B SL5 SLB5 W5 WB5 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell5 BL5A BLB5A WL0 VDD 0 peat_bitcell
+xprecharge5a BL5A BLB5A VDD VDD peat_precharge
+xprecharge5b BL5B BLB5B 0 VDD peat_precharge
+xdriver6 DATA WDEN W6 WB6 VBLL VDD 0 peat_write_driver
+xmux6 BL6A BLB6A BL6B BLB6B SL6 SLB6 W6 WB6 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell6 BL6A BLB6A WL0 VDD 0 peat_bitcell
+xprecharge6a BL6A BLB6A VDD VDD peat_precharge
+xprecharge6b BL6B BLB6B 0 VDD peat_precharge
+xdriver7 DATA WDEN W7 WB7 VBLL VDD 0 peat_write_driver
+xmux7 BL7A BLB7A BL7B BLB7B SL7 SLB7 W7 WB7 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell7 BL7A BLB7A WL0 VDD 0 peat_bitcell
+xprecharge7a BL7A BLB7A VDD VDD peat_precharge
+xprecharge7b BL7B BLB7B 0 VDD peat_precharge
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * step generator output error at every code, both test modes
 .include ../cells/peat_stepgen.spice
+.include ../cells/peat_bitcell.spice
 
-.param pg=0 pu=0 c2=0 c1=0 c0=0 flip=1
+.param pg=0 pu=0 c2=0 c1=0 c0=0 data=0
 
 * SUPPLIES
 * The step generator has its own source, so its current excludes the loads and the pin buffers.
@@ -22,66 +23,78 @@ xbc0 C0IN 0 0 VDD VDD TCODE0 sky130_fd_sc_hd__buf_2
 
 xdut TPG TPU TCODE2 TCODE1 TCODE0 VWL VBLL VDDSG 0 peat_stepgen
 
-* WORDLINE DRIVERS ON VWL
-* One selected driver with its 40 fF wordline and 15 idle ones, as in the decoder.
-vsel SELIN 0 0
-xbsel SELIN 0 0 VDD VDD WLBAR sky130_fd_sc_hd__buf_2
-xwp0 WL WLBAR VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn0 WL WLBAR 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwl WL 0 40f
-xwp1 IWL1 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn1 IWL1 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp2 IWL2 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn2 IWL2 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp3 IWL3 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn3 IWL3 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp4 IWL4 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn4 IWL4 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp5 IWL5 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn5 IWL5 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp6 IWL6 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn6 IWL6 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp7 IWL7 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn7 IWL7 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp8 IWL8 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn8 IWL8 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp9 IWL9 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn9 IWL9 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp10 IWL10 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn10 IWL10 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp11 IWL11 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn11 IWL11 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp12 IWL12 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn12 IWL12 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp13 IWL13 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn13 IWL13 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp14 IWL14 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn14 IWL14 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp15 IWL15 VDD VWL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn15 IWL15 VDD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ROW DECODER ON VWL
+* Row 0 selected with WLEN high, so one driver holds its wordline on VWL and 15 are idle.
+vrow ROWIN 0 0
+venable ENIN 0 {vdd}
+xbrow ROWIN 0 0 VDD VDD ROW sky130_fd_sc_hd__buf_2
+xben ENIN 0 0 VDD VDD WLEN sky130_fd_sc_hd__buf_2
+xdecoder ROW ROW ROW ROW WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD 0 peat_decoder
+cwl1 WL1 0 40f
+cwl2 WL2 0 40f
+cwl3 WL3 0 40f
+cwl4 WL4 0 40f
+cwl5 WL5 0 40f
+cwl6 WL6 0 40f
+cwl7 WL7 0 40f
+cwl8 WL8 0 40f
+cwl9 WL9 0 40f
+cwl10 WL10 0 40f
+cwl11 WL11 0 40f
+cwl12 WL12 0 40f
+cwl13 WL13 0 40f
+cwl14 WL14 0 40f
+cwl15 WL15 0 40f
 
 * WHOLE-WORD WRITE ON VBLL
-* Stand-in until peat_write_driver and the bitcell exist: per bit a write-driver pull-down from
-* VBLL to the bitline, the pass gate on the selected wordline, and the cell's pull-down and
-* pull-up on the written node. flip=1 holds every cell flipped (pull-down on, the rail sources
-* current), flip=0 holds it unflipped (pull-up on, the rail sinks current).
-vst STIN 0 {flip*vdd}
-xbst STIN 0 0 VDD VDD CG sky130_fd_sc_hd__buf_2
-.subckt bitstandin VBLL WL CG VDD VSS
-xwd BL VDD VBLL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbl BL VSS 100f
-xpg BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd Q CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xpu Q CG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends bitstandin
-xbit0 VBLL WL CG VDD 0 bitstandin
-xbit1 VBLL WL CG VDD 0 bitstandin
-xbit2 VBLL WL CG VDD 0 bitstandin
-xbit3 VBLL WL CG VDD 0 bitstandin
-xbit4 VBLL WL CG VDD 0 bitstandin
-xbit5 VBLL WL CG VDD 0 bitstandin
-xbit6 VBLL WL CG VDD 0 bitstandin
-xbit7 VBLL WL CG VDD 0 bitstandin
+* Eight write drivers write the word of data into row 0 through the column multiplexers.
+* After the cells flip, their pull-downs draw current from the raised VBLL through the pass gates.
+* Column 1 of every bit stays precharged, and its read switches hold the sense nodes there.
+vdata DATAIN 0 {data*vdd}
+xbdata DATAIN 0 0 VDD VDD DATA sky130_fd_sc_hd__buf_2
+xbwd ENIN 0 0 VDD VDD WDEN sky130_fd_sc_hd__buf_2
+xbwr ENIN 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_2
+xbrd ENIN 0 0 VDD VDD RDB0 sky130_fd_sc_hd__buf_2
+xdriver0 DATA WDEN W0 WB0 VBLL VDD 0 peat_write_driver
+xmux0 BL0A BLB0A BL0B BLB0B SL0 SLB0 W0 WB0 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell0 BL0A BLB0A WL0 VDD 0 peat_bitcell
+xprecharge0a BL0A BLB0A VDD VDD peat_precharge
+xprecharge0b BL0B BLB0B 0 VDD peat_precharge
+xdriver1 DATA WDEN W1 WB1 VBLL VDD 0 peat_write_driver
+xmux1 BL1A BLB1A BL1B BLB1B SL1 SLB1 W1 WB1 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell1 BL1A BLB1A WL0 VDD 0 peat_bitcell
+xprecharge1a BL1A BLB1A VDD VDD peat_precharge
+xprecharge1b BL1B BLB1B 0 VDD peat_precharge
+xdriver2 DATA WDEN W2 WB2 VBLL VDD 0 peat_write_driver
+xmux2 BL2A BLB2A BL2B BLB2B SL2 SLB2 W2 WB2 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell2 BL2A BLB2A WL0 VDD 0 peat_bitcell
+xprecharge2a BL2A BLB2A VDD VDD peat_precharge
+xprecharge2b BL2B BLB2B 0 VDD peat_precharge
+xdriver3 DATA WDEN W3 WB3 VBLL VDD 0 peat_write_driver
+xmux3 BL3A BLB3A BL3B BLB3B SL3 SLB3 W3 WB3 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell3 BL3A BLB3A WL0 VDD 0 peat_bitcell
+xprecharge3a BL3A BLB3A VDD VDD peat_precharge
+xprecharge3b BL3B BLB3B 0 VDD peat_precharge
+xdriver4 DATA WDEN W4 WB4 VBLL VDD 0 peat_write_driver
+xmux4 BL4A BLB4A BL4B BLB4B SL4 SLB4 W4 WB4 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell4 BL4A BLB4A WL0 VDD 0 peat_bitcell
+xprecharge4a BL4A BLB4A VDD VDD peat_precharge
+xprecharge4b BL4B BLB4B 0 VDD peat_precharge
+xdriver5 DATA WDEN W5 WB5 VBLL VDD 0 peat_write_driver
+xmux5 BL5A BLB5A BL5B BLB5B SL5 SLB5 W5 WB5 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell5 BL5A BLB5A WL0 VDD 0 peat_bitcell
+xprecharge5a BL5A BLB5A VDD VDD peat_precharge
+xprecharge5b BL5B BLB5B 0 VDD peat_precharge
+xdriver6 DATA WDEN W6 WB6 VBLL VDD 0 peat_write_driver
+xmux6 BL6A BLB6A BL6B BLB6B SL6 SLB6 W6 WB6 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell6 BL6A BLB6A WL0 VDD 0 peat_bitcell
+xprecharge6a BL6A BLB6A VDD VDD peat_precharge
+xprecharge6b BL6B BLB6B 0 VDD peat_precharge
+xdriver7 DATA WDEN W7 WB7 VBLL VDD 0 peat_write_driver
+xmux7 BL7A BLB7A BL7B BLB7B SL7 SLB7 W7 WB7 RDB0 0 WR0 0 VDD 0 peat_colmux
+xcell7 BL7A BLB7A WL0 VDD 0 peat_bitcell
+xprecharge7a BL7A BLB7A VDD VDD peat_precharge
+xprecharge7b BL7B BLB7B 0 VDD peat_precharge
 
 .control
 set num_threads=1
@@ -90,7 +103,7 @@ set worst = 0
 * PASS-GATE TEST
 alterparam pg=1
 alterparam pu=0
-alterparam flip=1
+alterparam data=0
 foreach k 1 2 3 4 5 6 7
   let b2 = floor($k/4)
   let b1 = floor(($k - 4*b2)/2)
@@ -111,7 +124,7 @@ let isg = -1e6*i(vsg)
 echo "test_pg_ua = $&isg"
 
 * PULL-UP TEST
-* Flipped cells make the rail source current, unflipped ones make it sink current.
+* The word is written as all zeros and as all ones, so both bitline sides load VBLL.
 alterparam pg=0
 alterparam pu=1
 foreach k 1 2 3 4 5 6 7
@@ -121,8 +134,8 @@ foreach k 1 2 3 4 5 6 7
   alterparam c2 = $&b2
   alterparam c1 = $&b1
   alterparam c0 = $&b0
-  foreach state 1 0
-    alterparam flip = $state
+  foreach state 0 1
+    alterparam data = $state
     reset
     op
     let err = 1000*(v(vbll) - v(vdd)*$k/96)
@@ -130,12 +143,10 @@ foreach k 1 2 3 4 5 6 7
     if aerr > $worst
       set worst = $&aerr
     end
-    if $state = 1
+    if $state = 0
       echo "err_pu{$k}_mv = $&err"
-      let iword = 8e6*@m.xbit0.xwd.msky130_fd_pr__nfet_01v8[id]
-      echo "word_pu{$k}_ua = $&iword"
     else
-      echo "err_pu{$k}_held_mv = $&err"
+      echo "err_pu{$k}_ones_mv = $&err"
     end
   end
 end
@@ -149,7 +160,7 @@ alterparam pu=0
 alterparam c2=0
 alterparam c1=0
 alterparam c0=0
-alterparam flip=1
+alterparam data=0
 reset
 tran 10n 4u
 meas tran isupply avg i(vsg) from=3u to=4u

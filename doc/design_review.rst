@@ -124,19 +124,25 @@ Second reading
      - Covered by
    * - 16
      - V_low taken with the measured cell already flipped makes the cell draw
-       current at code k but not at code 0, which understates the step by
-       about 20 mV at code 3.
+       current at code k but not at code 0, which understates the step. At tt
+       the tracking run gave a step of 41.9 mV with the cell flipped against
+       46.7 mV with it held at its flip point (code 3), so the case held,
+       smaller than the 20 mV first estimated.
      - serious
      - V_low is taken at both codes with the other seven bits written and the
-       measured cell held at its flip point, so its bitline carries the same
-       current at both codes.
-     - tracking and codes benches.
+       measured cell's storage node held at its flip-point voltage, so its
+       bitline carries the current of a cell still deciding at both codes.
+       Holding the voltage, not the current, makes that current larger than at
+       the flip point, because the bitline is lower there.
+     - tracking and codes benches (both values printed).
    * - 17
      - Input setup and hold were undefined, and a DIN clock gated after the
        edge could take the next word from same-edge flip-flops.
      - serious
-     - Setup and hold in the port table; DIN clock gated by a latch that is
-       transparent while CLK is low, so DIN is taken one gate after CLK; the
-       pattern and access benches change inputs at the setup limit on odd
+     - Setup 0.8 ns and hold 0.3 ns in the port table. The DIN clock is gated
+       by a latch that is transparent while CLK is low, so DIN is taken one
+       gate after CLK, and its measured hold is negative (-26 ps at ss_cold).
+       The pattern and access benches change inputs at the setup limit on odd
        cycles and at the hold limit on even cycles.
-     - pattern and access benches.
+     - control_timing bench (setup and hold by bisection at tt and ss_cold),
+       pattern and access benches.

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Plot the test margins against code from the last codes run (doc/plots/screen_codes.png)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    if not codes.LOG.is_file():
+        sys.exit(f"no codes run at {codes.LOG}; run make codes first")
+    k_pg, k_pu, pass_gate, pull_up, cold = codes.choose(codes.read_values(codes.LOG.read_text()))
+    steps = list(codes.CODES)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    axes.plot(steps, [pass_gate[k] for k in steps], "o-", label="pass-gate test, 25 C")
+    axes.plot(steps, [pull_up[k] for k in steps], "s-", label="pull-up test, 25 C")
+    axes.axhline(cold, color="k", linestyle="--", linewidth=1, label="normal, -40 C")
+    axes.annotate(f"k_PG = {k_pg}", (k_pg, pass_gate[k_pg]), textcoords="offset points", xytext=(6, 8))
+    axes.annotate(f"k_PU = {k_pu}", (k_pu, pull_up[k_pu]), textcoords="offset points", xytext=(6, -14))
+    axes.set_xlabel("code k")
+    axes.set_ylabel("bitline write margin (mV)")
+    axes.set_title("Write margin against test code, tt, 1.8 V", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    target = ROOT / "doc/plots/screen_codes.png"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"wrote {target.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -37,7 +37,39 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated junction areas and wire
+loads; the array is not drawn yet. Each names the `signoff sim` run that made
+it (bench and corner, `--samples 0` unless samples are given). CI runs every
+row at its corners with `signoff run signoff/peat.toml`, and its log holds the
+figures of the landing.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Pattern bit errors, typical | 0 | 0 | pattern, tt (158 cycles, 19 min, 2.3 GB) |
+| Pattern bit errors, every corner | 0 | runs in CI | pattern, all corners |
+| Clock to valid DOUT | at most 6 ns | 2.41 ns worst (ss_cold), 1.72 ns at tt | access, all five corners |
+| Read errors, access bench | 0 | 0 at all five corners | access |
+| Read SNM | at least 120 mV | 226.6 mV worst (sf_hot) | read_snm, all corners |
+| Read SNM, mean - 3 sigma | at least 60 mV | 148.5 mV (sf_hot), 288.7 mV (tt) | read_snm, 30 samples |
+| Step error, every code and buffer | at most 8 mV | 0.18 mV worst (ss_cold) | step, all corners, 25 C, 1.8 V |
+| Step error, mean + 3 sigma | at most 8 mV | 4.08 mV | step, tt, 20 samples |
+| Phase margin, pass-gate buffer | at least 45 deg | 87.3 deg worst (sf_hot) | loop, all corners |
+| Phase margin, pull-up buffer | at least 45 deg | 58.1 deg worst (fs_cold) | loop, all corners |
+| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 64.3 dB pass-gate (ff_hot), 62.5 dB pull-up (sf_hot) | loop, all corners |
+| Supply current, 50 MHz | at most 100 uA | 97.96 uA | supply, tt |
+| Standby leakage (stretch) | at most 2 uA | 16.6 uA, not met | standby, ff_hot |
+| Screen errors, both modes | 0 | 0 | screen, tt |
+| Test rail error before the wordline falls | at most 2 mV | 0.013 mV | screen, tt |
+| Tracking, pass-gate test | within 40 mV | TRACK_PG | tracking, fs_cold and sf_hot at 1.8 V |
+| Tracking, pull-up test | within 40 mV | TRACK_PU | tracking, ss_cold at 1.8 V |
+| Yield model agreement, overscreen | 15 mV, 2 % | not built | |
+| March C- controller, bench, flow | | not built | |
+
+The supply current splits into array and precharge 38.3 uA, control and
+flip-flops 36.3 uA, write drivers 10.8 uA, sense and output 5.6 uA, decoder
+3.7 uA and the step generator with the wordline rail 3.3 uA. Standby leakage at
+ff_hot is mostly in the periphery (control 5.6 uA, step generator 4.1 uA, sense
+3.5 uA, decoder 1.8 uA, write drivers 1.6 uA), and the array leaks 0.09 uA.
 
 ## Commands
 
@@ -64,7 +96,51 @@ array, the macro body and the generated testbenches.
 
 ## Design notes
 
-DESIGN_NOTES
+### Bitcell and the cold loss
+
+The screen needs a cell that writes worse at -40 C than at 25 C. With a
+minimum-length pull-up the kit's devices give the opposite (a cold loss of
+-7.5 mV at tt), so the pull-up is 0.42/2 um. The cell then flips when the
+pull-down of its low side can no longer hold against that side's pass gate,
+which is an NMOS ratio, and the cold loss comes out the same at every process
+section. The pull-down is 1.0/0.15 um and the pass gate 0.42/0.15 um.
+
+The first bitcell runs sweep one cell with a wordline driver on VWL, DC, at
+1.8 V (`signoff sim signoff/peat.toml bitcell --corner C --at vdd=1.8 --samples 0`
+at tt, fs_cold, sf_hot and ss_cold, which give the kit sections tt, fs, sf and
+ss; the deck sets 25 C and -40 C itself):
+
+| Section | WM_N(25 C) | WM_N(-40 C) | Cold loss | s = dWM_PG/dVWL | Predicted k_PG, k_PU |
+|---|---|---|---|---|---|
+| tt | 871.8 mV | 834.8 mV | 37.0 mV | 0.907 | 2, 2 |
+| fs | 762.3 mV | 725.3 mV | 37.0 mV | 0.907 | 2, 2 |
+| sf | 981.8 mV | 944.8 mV | 37.0 mV | 0.907 | 2, 2 |
+| ss | 802.8 mV | 765.8 mV | 37.0 mV | 0.900 | 2, 2 |
+
+Every sizing we tried with a positive cold loss gave 35 to 56 mV, so the codes
+sit at the low end of the planned range of 2 to 6. Since the loss does not move
+with the section, the code chosen at tt tracks at the skews and at ss, which is
+what the tracking rows judge. The margins are high (0.76 to 0.98 V), because a
+weak pull-up is easy to overpower. The cost is a read that relies on the pull-down
+alone, and the read SNM is still 227 mV at sf_hot.
+
+### Margin measurement
+
+The tracking and codes testbenches measure margins on the array itself, with
+its decoder, step generator, column multiplexers and write drivers. The low
+bitline is ramped down at 1 mV/ns in a transient from cells set by `.ic`, because
+a DC operating point of 256 latches lands on their metastable point. The pull-up
+margin is WM_N(25 C) - [V_low(k) - V_low(0)], with V_low taken while the other
+seven bits are written and the measured cell is held at its flip-point storage
+voltage, so that its bitline carries the current of a cell still deciding at
+both codes. The bench also prints V_low with the measured cell flipped, the way
+the first plan took it, for comparison.
+
+### Screen timing
+
+In the test modes the wordline stays up for the whole high phase. The screen
+testbench raises TPG, then TPU, at the fixed codes, waits for the rail to settle
+and then clocks writes and reads at a 4 us test period.
 
 ## Documents
 
