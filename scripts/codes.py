@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LOG = ROOT / "build/signoff/peat.sim.codes/spec/codes/tt/run.log"
+LOG = ROOT / "build/signoff/peat.sim.codes/spec/codes/tt_vdd_1.8/run.log"
 CODES = range(8)
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
@@ -66,11 +66,16 @@ def deck_text(k_pg, k_pu, pass_gate, pull_up, cold):
 
 
 def main():
-    command = ["signoff", "sim", "signoff/peat.toml", "codes", "--corner", "tt", "--at", "vdd=1.8", "--samples", "0"]
-    done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
-    print(done.stdout, end="")
-    if done.returncode != 0 or not LOG.is_file():
-        sys.exit(f"codes run failed: {done.stderr.strip()}")
+    # --from-log reuses the last run's log, which takes about an hour to make.
+    if "--from-log" not in sys.argv:
+        LOG.unlink(missing_ok=True)
+        command = ["signoff", "sim", "signoff/peat.toml", "codes", "--corner", "tt", "--at", "vdd=1.8", "--samples", "0"]
+        done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
+        print(done.stdout, end="")
+        if done.returncode != 0:
+            print(f"signoff sim exited with {done.returncode}: {done.stderr.strip()}", file=sys.stderr)
+    if not LOG.is_file():
+        sys.exit(f"codes run failed: no log at {LOG}")
     k_pg, k_pu, pass_gate, pull_up, cold = choose(read_values(LOG.read_text()))
     (ROOT / "benches/screen_codes.sp").write_text(deck_text(k_pg, k_pu, pass_gate, pull_up, cold))
     print(f"k_pg = {k_pg}\nk_pu = {k_pu}")

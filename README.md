@@ -46,7 +46,7 @@ figures of the landing.
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Pattern bit errors, typical | 0 | 0 | pattern, tt (158 cycles, 19 min, 2.3 GB) |
-| Pattern bit errors, every corner | 0 | runs in CI | pattern, all corners |
+| Pattern bit errors, every corner | 0 | 0 at all five corners | pattern, in `signoff run` |
 | Clock to valid DOUT | at most 6 ns | 2.41 ns worst (ss_cold), 1.72 ns at tt | access, all five corners |
 | Read errors, access bench | 0 | 0 at all five corners | access |
 | Read SNM | at least 120 mV | 226.6 mV worst (sf_hot) | read_snm, all corners |
@@ -56,18 +56,20 @@ figures of the landing.
 | Phase margin, pass-gate buffer | at least 45 deg | 87.3 deg worst (sf_hot) | loop, all corners |
 | Phase margin, pull-up buffer | at least 45 deg | 58.1 deg worst (fs_cold) | loop, all corners |
 | DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 64.3 dB pass-gate (ff_hot), 62.5 dB pull-up (sf_hot) | loop, all corners |
-| Supply current, 50 MHz | at most 100 uA | 97.96 uA | supply, tt |
+| Supply current, 50 MHz | at most 100 uA | 98.25 uA | supply, tt, in `signoff run` |
 | Standby leakage (stretch) | at most 2 uA | 16.6 uA, not met | standby, ff_hot |
 | Screen errors, both modes | 0 | 0 | screen, tt |
 | Test rail error before the wordline falls | at most 2 mV | 0.013 mV | screen, tt |
-| Tracking, pass-gate test | within 40 mV | TRACK_PG | tracking, fs_cold and sf_hot at 1.8 V |
-| Tracking, pull-up test | within 40 mV | TRACK_PU | tracking, ss_cold at 1.8 V |
+| Tracking, pass-gate test | within 40 mV | 2.5 mV (fs_cold), 10.6 mV (sf_hot) | tracking, 1.8 V, k_PG = 2 |
+| Tracking, pull-up test | within 40 mV | 6.8 mV at code 2 (ss_cold); code 3 runs in CI | tracking, 1.8 V |
 | Yield model agreement, overscreen | 15 mV, 2 % | not built | |
 | March C- controller, bench, flow | | not built | |
 
-The supply current splits into array and precharge 38.3 uA, control and
-flip-flops 36.3 uA, write drivers 10.8 uA, sense and output 5.6 uA, decoder
-3.7 uA and the step generator with the wordline rail 3.3 uA. Standby leakage at
+An earlier supply run without KLU gave 97.96 uA, split into array and precharge
+38.3 uA, control and flip-flops 36.3 uA, write drivers 10.8 uA, sense and
+output 5.6 uA, decoder 3.7 uA and the step generator with the wordline rail
+3.3 uA. The margin to the limit is small, and the control is over its planned
+30 uA. Standby leakage at
 ff_hot is mostly in the periphery (control 5.6 uA, step generator 4.1 uA, sense
 3.5 uA, decoder 1.8 uA, write drivers 1.6 uA), and the array leaks 0.09 uA.
 
@@ -123,6 +125,15 @@ with the section, the code chosen at tt tracks at the skews and at ss, which is
 what the tracking rows judge. The margins are high (0.76 to 0.98 V), because a
 weak pull-up is easy to overpower. The cost is a read that relies on the pull-down
 alone, and the read SNM is still 227 mV at sf_hot.
+
+On the whole write path the tracking runs give cold losses of 38.7 mV (tt),
+36.0 mV (fs_cold), 40.2 mV (sf_hot) and 37.6 mV (ss_cold), all at 1.8 V, so
+the same codes serve every section.
+
+The codes come from `make codes` at tt (see the plot in the datasheet):
+k_PG = 2 and k_PU = 3. For the pull-up test codes 2 and 3 lie 8.2 and 8.1 mV
+from the cold margin, so the choice between them is close. The tracking run made
+before the codes were fixed used code 2 and gave 6.8 mV at ss_cold.
 
 ### Margin measurement
 

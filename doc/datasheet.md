@@ -75,8 +75,8 @@ screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
 
 | Code | Value | Chosen by |
 |---|---|---|
-| k_PG | K_PG | `make codes` at tt, 1.8 V |
-| k_PU | K_PU | `make codes` at tt, 1.8 V |
+| k_PG | 2 | `make codes` at tt, 1.8 V |
+| k_PU | 3 | `make codes` at tt, 1.8 V |
 
 ## Measured figures
 
@@ -88,8 +88,8 @@ that made it (`--samples 0` unless samples are given).
 |---|---|---|---|
 | Clock to valid DOUT | ss_cold (worst) | 2.41 ns | access, five corners |
 | Clock to valid DOUT | tt | 1.72 ns | access, tt |
-| Pattern bit errors | tt | 0 | pattern, tt |
-| Supply current, alternating write and read at 50 MHz | tt | 97.96 uA | supply, tt |
+| Pattern bit errors | every corner | 0 | pattern, five corners |
+| Supply current, alternating write and read at 50 MHz | tt | 98.25 uA | supply, tt |
 | Standby current, clock stopped | ff_hot | 16.6 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
@@ -104,4 +104,11 @@ that made it (`--samples 0` unless samples are given).
 
 ## Plots
 
-PLOTS
+![Write margin against test code](plots/screen_codes.png)
+
+The margins at every code come from the codes testbench at tt and 1.8 V
+(`make codes`, which also draws this plot with `scripts/plot_codes.py`). The
+dashed line is the normal margin at -40 C. The pass-gate margin falls by about
+16.7 mV a code and the pull-up margin by about 16.2 mV a code, so the nearest
+codes are k_PG = 2 (5.4 mV above the cold margin) and k_PU = 3 (8.1 mV below
+it, against 8.2 mV above it at code 2).
