@@ -59,9 +59,9 @@ figures of the landing.
 | Supply current, 50 MHz | at most 100 uA | 98.25 uA | supply, tt, in `signoff run` |
 | Standby leakage (stretch) | at most 2 uA | 16.6 uA, not met | standby, ff_hot |
 | Screen errors, both modes | 0 | 0 | screen, tt |
-| Test rail error before the wordline falls | at most 2 mV | 0.013 mV | screen, tt |
+| Test rail error before the wordline falls | at most 2 mV | 0.07 mV | screen, tt, k_PG = 2, k_PU = 3, in `signoff run` |
 | Tracking, pass-gate test | within 40 mV | 2.5 mV (fs_cold), 10.6 mV (sf_hot) | tracking, 1.8 V, k_PG = 2 |
-| Tracking, pull-up test | within 40 mV | 6.8 mV at code 2 (ss_cold); code 3 runs in CI | tracking, 1.8 V |
+| Tracking, pull-up test | within 40 mV | 9.4 mV (ss_cold) | tracking, 1.8 V, k_PU = 3, in `signoff run` |
 | Yield model agreement, overscreen | 15 mV, 2 % | not built | |
 | March C- controller, bench, flow | | not built | |
 
@@ -132,8 +132,9 @@ the same codes serve every section.
 
 The codes come from `make codes` at tt (see the plot in the datasheet):
 k_PG = 2 and k_PU = 3. For the pull-up test codes 2 and 3 lie 8.2 and 8.1 mV
-from the cold margin, so the choice between them is close. The tracking run made
-before the codes were fixed used code 2 and gave 6.8 mV at ss_cold.
+from the cold margin, so the choice between them is close. At ss_cold the
+pull-up tracking error is 9.4 mV at code 3, and a run made before the codes
+were fixed gave 6.8 mV at code 2.
 
 ### Margin measurement
 

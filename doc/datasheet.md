@@ -98,7 +98,7 @@ that made it (`--samples 0` unless samples are given).
 | Phase margin, pass-gate and pull-up buffers | worst corner | 87.3 and 58.1 deg | loop, five corners |
 | DC loop gain, pass-gate and pull-up buffers | worst corner | 64.3 and 62.5 dB | loop, five corners |
 | Test rail settling after TPG or TPU rises | tt, fixed codes | 0.65 us | screen, tt |
-| Test rail error before the wordline falls | tt, 4 us test clock | 0.013 mV | screen, tt |
+| Test rail error before the wordline falls | tt, 4 us test clock | 0.07 mV | screen, tt |
 | Step generator current, normal mode | tt | 0.008 uA | step, tt |
 | Step generator current, pass-gate and pull-up tests | tt | 76 and 842 uA | step, tt |
 
