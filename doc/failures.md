@@ -36,3 +36,4 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The tracking deck lost its supply level and margins between analyses, because each analysis opens a new plot. Results that later analyses need are kept as control variables.
 - The first tt pattern run was killed after 36 minutes at 4.9 GB. It kept every node of the macro and, with no TMAX, ngspice capped its step at the 50 ps TSTEP. The whole-macro benches now save only the nodes that their measures read, give TMAX (0.5 ns for the pattern), start from a supply ramp with `uic` instead of an operating point that needed gmin stepping, and use KLU. The tt pattern then took 19 minutes and 2.3 GB.
 - The first `make codes` run timed out after 60 minutes. It ran nine 1.85 us margin ramps on the whole array with the default solver while four other runs shared the machine, and the pass-gate ramps at the higher codes took 7 to 11 minutes each. The codes bench now runs with KLU and may take 120 minutes, which suits a make target that CI does not run.
+- `make codes` reported a failed run after a complete one, because scripts/codes.py looked for the log under `codes/tt/` while signoff names the folder after the corner and the row's supply (`codes/tt_vdd_1.8/`). The path was corrected, and the script now fails only on a missing log or value, not on signoff's exit code alone.
