@@ -31,7 +31,7 @@ def main():
         f"Xdecoder RA4 RA3 RA2 RA1 WLEN {wordlines} VWL VDD_DEC VSS peat_decoder",
         "",
         "* ARRAY",
-        f"Xarray {bitlines} {wordlines} PCB VDD_ARRAY VSS peat_array",
+        f"Xarray {bitlines} {wordlines} PCB VSS RBL VDD_ARRAY VSS peat_array",
         "",
         "* STEP GENERATOR",
         "Xstepgen TPG TPU TCODE2 TCODE1 TCODE0 VWL VBLL VDD_STEP VSS peat_stepgen",
