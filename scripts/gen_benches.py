@@ -30,6 +30,7 @@ class Access:
     address: int
     word: int = 0
     enable: bool = True
+    checked: bool = True
 
 
 def idle():
@@ -42,15 +43,42 @@ def checkerboard_word(address, invert):
     return 0xFF if ones != invert else 0x00
 
 
+def checkerboard_reads(invert):
+    """Every address once, alternating between the 0x00 and the 0xFF words."""
+    groups = {False: [], True: []}
+    for address in range(32):
+        groups[checkerboard_word(address, False) == 0xFF].append(address)
+    order = [a for pair in zip(groups[not invert], groups[invert]) for a in pair]
+    return [Access(False, a, checkerboard_word(a, invert)) for a in order]
+
+
+def walk_partner(address):
+    """An address outside the walk that holds the inverse word, as far away in address bits as the walk allows."""
+    partner = address ^ 0b11111
+    return {0: 0b01110, 31: 0b10001}.get(address, partner)
+
+
 def pattern_accesses():
+    """Checkerboard, inverse and walking-one words, ordered so that no checked read repeats the read before it.
+
+    DOUT holds the last read, so a read that never fires would pass if it
+    expected the same word as the one before. Every checked read therefore
+    expects the complement of the word read before it, in every bit, and an
+    unchecked read of a known word is put in front where no such order exists."""
     accesses = [idle(), idle()]
     for invert in (False, True):
         accesses += [Access(True, a, checkerboard_word(a, invert)) for a in range(32)]
-        accesses += [Access(False, a, checkerboard_word(a, invert)) for a in range(32)]
-    for invert in (False, True):
-        words = [(1 << j) ^ (0xFF if invert else 0) for j in range(len(WALK_ADDRESSES))]
-        accesses += [Access(True, a, w) for a, w in zip(WALK_ADDRESSES, words)]
-        accesses += [Access(False, a, w) for a, w in zip(WALK_ADDRESSES, words)]
+        reads = checkerboard_reads(invert)
+        if invert:
+            accesses += reads
+        else:
+            accesses += [Access(False, reads[1].address, reads[1].word, checked=False)] + reads
+    words = [1 << j for j in range(len(WALK_ADDRESSES))]
+    accesses += [Access(True, a, w) for a, w in zip(WALK_ADDRESSES, words)]
+    accesses += [Access(True, walk_partner(a), w ^ 0xFF) for a, w in zip(WALK_ADDRESSES, words)]
+    for a, w in zip(WALK_ADDRESSES, words):
+        accesses += [Access(False, walk_partner(a), w ^ 0xFF, checked=False), Access(False, a, w),
+                     Access(False, walk_partner(a), w ^ 0xFF)]
     return accesses
 
 
@@ -143,7 +171,7 @@ def error_count(accesses, name):
     """Control lines that compare every read word with what was written."""
     lines = ["meas tran supply_level avg v(VDD) from=1n to=3n", "let half = supply_level / 2", f"let {name} = 0"]
     for cycle, access in enumerate(accesses):
-        if access.enable and not access.write:
+        if access.enable and not access.write and access.checked:
             moment = edge_time(cycle + 1) + CAPTURE
             for n in range(BITS):
                 expected = (access.word >> n) & 1
@@ -171,13 +199,25 @@ def write(name, lines):
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
 
 
+def last_capture(accesses):
+    """The run ends just after the DOUT flops have taken the last read."""
+    return edge_time(len(accesses)) + CAPTURE + 1.0
+
+
+# Step control, chosen on the access and pattern benches: bypass skips the idle
+# cells, and the tighter trtol keeps the access figure while TMAX is relaxed.
+PATTERN_OPTIONS = ".option bypass=1"
+ACCESS_OPTIONS = ".option bypass=1 trtol=1"
+
+
 def pattern():
     rng = random.Random(SEED)
     accesses = pattern_accesses()
-    stimulus, stop = sources(accesses, rng)
+    stimulus, _ = sources(accesses, rng, tail_cycles=1)
+    stop = last_capture(accesses)
     lines = header("PEAT pattern: checkerboard, inverse and walking-one words at 50 MHz", "pattern")
-    lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "",
-              ".control", *save(*OUTPUTS), f"tran 0.05n {stop:.1f}n 0 0.5n uic", *error_count(accesses, "bit_errors"),
+    lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "", PATTERN_OPTIONS, "",
+              ".control", *save(*OUTPUTS), f"tran 0.05n {stop:.1f}n 0 2n uic", *error_count(accesses, "bit_errors"),
               'echo "bit_errors = $&bit_errors"', f'echo "pattern_cycles = {len(accesses)}"', ".endc"]
     write("pattern", lines)
 
@@ -185,10 +225,11 @@ def pattern():
 def access():
     rng = random.Random(SEED + 1)
     accesses = access_accesses()
-    stimulus, stop = sources(accesses, rng)
+    stimulus, _ = sources(accesses, rng, tail_cycles=1)
+    stop = last_capture(accesses)
     lines = header("PEAT access: clock to data out on reads that flip every bit", "access")
-    lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "",
-              ".control", *save(*OUTPUTS), f"tran 0.01n {stop:.1f}n 0 0.05n uic", *error_count(accesses, "read_errors"),
+    lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "", ACCESS_OPTIONS, "",
+              ".control", *save(*OUTPUTS), f"tran 0.01n {stop:.1f}n 0 0.5n uic", *error_count(accesses, "read_errors"),
               "let t_access_ns = 0"]
     for cycle in (4, 5):
         edge = edge_time(cycle)
@@ -332,10 +373,19 @@ def screen():
 MEASURED_ROW = 5
 MEASURED_CELL = "xarray.xcell_5_0"      # row 5, column 0: bit 0 with A0 low
 STORAGE_NODE = MEASURED_CELL + ".q"     # the node on BL0, high before the write
-RAMP_START = 50.0       # ns, after the rails settle
-RAMP_END = 1850.0       # 1 mV/ns, slow against the cell's own response
+MARGINAL_NODE = "xmarginal.q"
+SWEEP_LOW = -0.4        # V, below ground so that a cell with a negative margin still reads
+RAMP_RATE = 1.0         # mV/ns, slow against the cell's own response
+NORMAL_START = 100.0    # ns, rails up from the supply ramp
+TEST_START = 1000.0     # ns, test rail settled after entering its mode
+LEVEL_TIME = 2000.0     # ns, write path and pull-up rail settled
+# Pass-gate threshold shift of the marginal cell, chosen at tt so that its
+# normal margin at -40 C lies near zero.
+MARGINAL_SHIFT = 0.99   # V
+SHIFT_OFF = 2.5         # V, holds the marginal pass gate off at any wordline level
 STATIC = ["TPG", "TPU", "TCODE2", "TCODE1", "TCODE0", "WLEN", "RA4", "RA3", "RA2", "RA1",
           "PCB", "WDEN", "WR0", "WR1", "RDB0", "RDB1"] + [f"D{n}" for n in range(BITS)]
+CELLS = (("nominal", STORAGE_NODE), ("marginal", MARGINAL_NODE))
 
 
 def set_pins(**levels):
@@ -356,19 +406,29 @@ def set_code(code):
     return lines
 
 
-def margin_sweep(name):
-    """BL0 ramped down from VDD with the cell holding a 1: the level at which it flips.
+def ramp(start):
+    stop = start + (1.8 - SWEEP_LOW) * 1e3 / RAMP_RATE
+    return start, stop
 
-    The sweep is a slow transient ramp, because a DC operating point of the whole
-    array leaves its latches at their metastable point and every step then needs
-    gmin stepping."""
-    return [f"tran 1n {RAMP_END:.0f}n",
-            f"meas tran {name}_v find v(SWEEP) when v({STORAGE_NODE})=$half fall=1",
-            *keep(name, f"{name}_v * 1e3"), f'echo "{name}_mv = ${name}"']
+
+def margin_sweep(tag, start):
+    """BL0 ramped down from VDD with both cells holding a 1: the level at which each flips.
+
+    A slow transient from initial conditions stands in for the DC sweep: a DC
+    operating point of 256 latches beside the idle step buffers falls into gmin
+    stepping at every point, about a hundred times the cost."""
+    begin, stop = ramp(start)
+    lines = [f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {stop:.0f}n {SWEEP_LOW} ]",
+             f"tran 1n {stop:.0f}n uic"]
+    for cell, node in CELLS:
+        name = f"wm_{tag}_{cell}"
+        lines += [f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
+                  *keep(name, f"{name}_v * 1e3"), f'echo "{name}_mv = ${name}"']
+    return lines
 
 
 def state_ic():
-    """A checkerboard in every cell but the measured one, which holds a 1."""
+    """A checkerboard in every cell but the measured ones, which hold a 1."""
     lines = []
     for row in range(16):
         values = []
@@ -378,20 +438,63 @@ def state_ic():
             values.append(f"v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
         lines.append(".ic " + " ".join(values[:8]))
         lines.append(".ic " + " ".join(values[8:]))
+    lines.append(".ic v(xmarginal.q)={vdd} v(xmarginal.qb)=0")
+    return lines
+
+
+def marginal_cell():
+    """The bitcell of the array, drawn as devices so that one pass gate can take a threshold shift."""
+    pfet = "sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    pull_down = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    pass_gate = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    return [".subckt marginal_cell BL BLB WL GATE VDD VSS",
+            f"XPU Q QB VDD VDD {pfet}", f"XPD Q QB VSS VSS {pull_down}", f"XPG BL GATE Q VSS {pass_gate}",
+            f"XPUB QB Q VDD VDD {pfet}", f"XPDB QB Q VSS VSS {pull_down}", f"XPGB BLB WL QB VSS {pass_gate}",
+            ".ends marginal_cell"]
+
+
+def keepers():
+    """Bench resistors to VDD on every node that precharge-off leaves floating.
+
+    With only leakage on them, the idle bitlines, the sense nodes and RBL make
+    each DC point fall into gmin stepping. At 10 MOhm they sit within a few
+    millivolts of VDD, as after precharge, and a write driver overrides them."""
+    nodes = [f"BL{c}" for c in range(1, 2 * BITS)] + [f"BLB{c}" for c in range(1, 2 * BITS)]
+    nodes += [f"SL{b}" for b in range(BITS)] + [f"SLB{b}" for b in range(BITS)] + ["RBL"]
+    return [f"RKEEP_{node} {node} VDD 10meg" for node in nodes]
+
+
+def pull_up_levels(codes, tag_of):
+    lines = []
+    for code in codes:
+        tag = tag_of(code)
+        lines += set_code(code) + [f"tran 10n {LEVEL_TIME:.0f}n uic",
+                                   f"meas tran vlow_{tag}_v avg v(BL0) from={LEVEL_TIME - 100:.0f}n to={LEVEL_TIME:.0f}n",
+                                   f"meas tran vbll_{tag}_v avg v(VBLL) from={LEVEL_TIME - 100:.0f}n to={LEVEL_TIME:.0f}n",
+                                   *keep(f"vlow_{tag}", f"vlow_{tag}_v * 1e3"), *keep(f"vbll_{tag}", f"vbll_{tag}_v * 1e3"),
+                                   f'echo "vlow_{tag}_mv = $vlow_{tag}"', f'echo "vbll_{tag}_mv = $vbll_{tag}"']
     return lines
 
 
 def tracking(all_codes):
-    """DC margins at -40 C and 25 C on the array, decoder, step generator and write path."""
+    """Bitline write margins at -40 C and 25 C on the array, decoder, step generator and write path.
+
+    Two cells are measured side by side on BL0 and WL5: the array's own cell
+    and a marginal one whose pass gate carries a threshold shift, so that the
+    codes are judged on the cells that the screen exists to catch."""
     title = "PEAT codes: margins at every code" if all_codes else "PEAT tracking: test margins at 25 C against the normal margin at -40 C"
     lines = [f"* {title}", f"* Generated by scripts/gen_benches.py ({'codes' if all_codes else 'tracking'}); edit the script, not this deck.",
              ".include ../cells/peat_array.spice", ".include ../cells/peat_bitcell.spice",
              ".include ../cells/peat_replica.spice", ".include ../cells/peat_stepgen.spice"]
     if not all_codes:
         lines += [".include screen_codes.sp", ".csparam kpg = {k_pg}", ".csparam kpu = {k_pu}"]
-    lines += ["", "VDD VDD 0 {vdd}", "", "* STATIC CONTROLS THROUGH KIT BUFFERS"]
+    row = {f"RA{n}": (MEASURED_ROW >> (n - 1)) & 1 for n in range(1, 5)}
+    high = {"WLEN", "PCB", "RDB0", "RDB1"} | {pin for pin, level in row.items() if level}
+    lines += ["", "VDD VDD 0 {vdd}", "", "* STATIC CONTROLS THROUGH KIT BUFFERS",
+              "* Precharge is off and the read switches are open throughout; row 5 is selected."]
     for pin in STATIC:
-        lines += [f"V{pin} SRC_{pin} 0 dc 0", f"Xbuf{pin} SRC_{pin} 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2"]
+        level = "{vdd}" if pin in high else "0"
+        lines += [f"V{pin} SRC_{pin} 0 dc {level}", f"Xbuf{pin} SRC_{pin} 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2"]
     words = " ".join(f"WL{r}" for r in range(16))
     lines += ["", "* WRITE PATH",
               "Xstepgen TPG TPU TCODE2 TCODE1 TCODE0 VWL VBLL VDD 0 peat_stepgen",
@@ -400,53 +503,62 @@ def tracking(all_codes):
     for b in range(BITS):
         lines += [f"Xmux{b} BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} SL{b} SLB{b} W{b} WB{b} RDB0 RDB1 WR0 WR1 VDD 0 peat_colmux",
                   f"Xdriver{b} D{b} WDEN W{b} WB{b} VBLL VDD 0 peat_write_driver"]
-    lines += ["", "* MARGIN SWEEP AND FLIP-POINT HOLD",
-              "* The hold source keeps the measured cell at its flip point while V_low is taken, so",
+    lines += ["", "* MARGINAL CELL", *marginal_cell(),
+              f"Xmarginal BL0 BLB0 WL{MEASURED_ROW} GATE VDD 0 marginal_cell",
+              f"VSHIFT WL{MEASURED_ROW} GATE dc {SHIFT_OFF}",
+              "", "* MARGIN SWEEP, OTHER BITLINE AND FLIP-POINT HOLDS",
+              "* The hold sources keep a measured cell at its flip point while V_low is taken, so",
               "* the bitline carries the current of a cell that is still deciding, as at code 0.",
-              f"VSWEEP SWEEP 0 PWL(0 {{vdd}} {RAMP_START:.0f}n {{vdd}} {RAMP_END:.0f}n 0)", "RSWEEP SWEEP BL0 1",
+              "* EISO makes the nominal cell's pass gate carry no current while the marginal one is held.",
+              "VSWEEP SWEEP 0 PWL(0 {vdd} 1 {vdd})", "RSWEEP SWEEP BL0 1",
+              "VOTHER OTHER 0 dc {vdd}", "ROTHER OTHER BLB0 1",
+              *keepers(),
               "VHOLD HOLD 0 dc 0", f"RHOLD HOLD {STORAGE_NODE} 1G",
-              *state_ic(), "", ".control", *save("v(VDD)", "v(SWEEP)", f"v({STORAGE_NODE})", "v(VWL)", "v(BL0)", "v(VBLL)"), "op", *keep("vsup", "v(VDD)"), *keep("half", "v(VDD) / 2")]
+              "VHOLDM HOLDM 0 dc 0", f"RHOLDM HOLDM {MARGINAL_NODE} 1G",
+              "EISO ISO 0 BL0 0 1", f"RISO ISO {STORAGE_NODE} 1G",
+              *state_ic(), "", ".control",
+              *save("v(VDD)", "v(SWEEP)", f"v({STORAGE_NODE})", f"v({MARGINAL_NODE})", "v(VWL)", "v(BL0)", "v(VBLL)"),
+              "tran 1n 2n uic", *keep("vsup", "v(VDD)[0]"), *keep("half", "v(VDD)[0] / 2")]
     if not all_codes:
         lines += [*keep("kpg", "kpg"), *keep("kpu", "kpu")]
-    row = {f"RA{n}": (MEASURED_ROW >> (n - 1)) & 1 for n in range(1, 5)}
-    lines += set_pins(WLEN=1, RDB0=1, RDB1=1, **row)
 
-    # normal margin, both temperatures
-    lines += ["option temp=-40", *margin_sweep("wm_n_m40"), "option temp=25", *margin_sweep("wm_n_25")]
-    lines += ["let flip_at = $wm_n_25 * 1e-3 + 0.002",
-              f"meas tran flip_q find v({STORAGE_NODE}) when v(SWEEP)=$&flip_at", *keep("flip_q", "flip_q")]
+    # normal margins, both temperatures
+    lines += [f"alter VSHIFT dc = {MARGINAL_SHIFT}"]
+    lines += ["option temp=-40", *margin_sweep("n_m40", NORMAL_START), "option temp=25", *margin_sweep("n_25", NORMAL_START)]
+    for cell, node in CELLS:
+        lines += [f"let flip_at = $wm_n_25_{cell} * 1e-3 + 0.002",
+                  f"meas tran flip_{cell}_v find v({node}) when v(SWEEP)=$&flip_at", *keep(f"flip_{cell}", f"flip_{cell}_v")]
 
     # pass-gate test
     lines += set_pins(TPG=1)
     codes = range(1, 8) if all_codes else ["$kpg"]
     for code in codes:
-        tag = f"k{code}" if all_codes else "k"
-        lines += set_code(code) + margin_sweep(f"wm_pg_{tag}")
-        lines += [f"meas tran vwl_{tag}_v find v(VWL) at={RAMP_START - 10:.0f}n", *keep(f"vwl_{tag}", f"vwl_{tag}_v * 1e3"),
+        tag = f"pg_k{code}" if all_codes else "pg_k"
+        lines += set_code(code) + margin_sweep(tag, TEST_START)
+        lines += [f"meas tran vwl_{tag}_v find v(VWL) at={TEST_START - 10:.0f}n", *keep(f"vwl_{tag}", f"vwl_{tag}_v * 1e3"),
                   f'echo "vwl_{tag}_mv = $vwl_{tag}"']
     lines += set_pins(TPG=0)
 
-    # pull-up test levels, first with the measured cell flipped as the old plan took them
+    # pull-up test levels, one measured cell at a time at its flip point
     lines += ["alter RSWEEP resistance = 1G"]
-    lines += set_pins(PCB=1, WDEN=1, WR0=1, TPU=1)
+    lines += set_pins(WDEN=1, WR0=1, TPU=1)
+    pu_codes = ([0] + list(range(1, 8))) if all_codes else [0, "$kpu"]
+    lines += [f"alter VSHIFT dc = {SHIFT_OFF}", "alter RHOLD resistance = 1", "alter VHOLD dc = $flip_nominal"]
+    lines += pull_up_levels(pu_codes, lambda code: f"nominal_k{code}" if all_codes or code == 0 else "nominal_k")
+    lines += [f"alter VSHIFT dc = {MARGINAL_SHIFT}", "alter RHOLD resistance = 1G", "alter RISO resistance = 1",
+              "alter RHOLDM resistance = 1", "alter VHOLDM dc = $flip_marginal"]
+    lines += pull_up_levels(pu_codes, lambda code: f"marginal_k{code}" if all_codes or code == 0 else "marginal_k")
     if not all_codes:
-        for code in (0, "$kpu"):
-            tag = "k0" if code == 0 else "k"
-            lines += set_code(code) + ["op", *keep(f"vlow_flipped_{tag}", "v(BL0) * 1e3"),
-                                       f'echo "vlow_flipped_{tag}_mv = $vlow_flipped_{tag}"']
-    lines += ["alter RHOLD resistance = 1", "alter VHOLD dc = $flip_q"]
-    for code in ([0] + list(range(1, 8))) if all_codes else [0, "$kpu"]:
-        tag = f"k{code}" if all_codes or code == 0 else "k"
-        lines += set_code(code) + ["op", *keep(f"vlow_{tag}", "v(BL0) * 1e3"), *keep(f"vbll_{tag}", "v(VBLL) * 1e3"),
-                                   f'echo "vlow_{tag}_mv = $vlow_{tag}"', f'echo "vbll_{tag}_mv = $vbll_{tag}"']
-    if not all_codes:
-        lines += [*keep("wm_pu_k", "$wm_n_25 - ($vlow_k - $vlow_k0)"),
-                  *keep("wm_pu_flipped", "$wm_n_25 - ($vlow_flipped_k - $vlow_flipped_k0)"),
-                  *keep("cold_loss", "$wm_n_25 - $wm_n_m40"),
-                  *keep("track_pg", "abs($wm_pg_k - $wm_n_m40)"),
-                  *keep("track_pu", "abs($wm_pu_k - $wm_n_m40)"),
-                  'echo "wm_pu_k_mv = $wm_pu_k"', 'echo "wm_pu_flipped_mv = $wm_pu_flipped"',
-                  'echo "cold_loss_mv = $cold_loss"', 'echo "k_pg = $kpg"', 'echo "k_pu = $kpu"',
+        for cell, _ in CELLS:
+            lines += [*keep(f"wm_pu_k_{cell}", f"$wm_n_25_{cell} - ($vlow_{cell}_k - $vlow_{cell}_k0)"),
+                      *keep(f"cold_loss_{cell}", f"$wm_n_25_{cell} - $wm_n_m40_{cell}"),
+                      *keep(f"track_pg_{cell}", f"abs($wm_pg_k_{cell} - $wm_n_m40_{cell})"),
+                      *keep(f"track_pu_{cell}", f"abs($wm_pu_k_{cell} - $wm_n_m40_{cell})"),
+                      f'echo "wm_pu_k_{cell}_mv = $wm_pu_k_{cell}"', f'echo "cold_loss_{cell}_mv = $cold_loss_{cell}"',
+                      f'echo "track_pg_{cell}_mv = $track_pg_{cell}"', f'echo "track_pu_{cell}_mv = $track_pu_{cell}"']
+        lines += [*keep("track_pg", "max($track_pg_nominal, $track_pg_marginal)"),
+                  *keep("track_pu", "max($track_pu_nominal, $track_pu_marginal)"),
+                  'echo "k_pg = $kpg"', 'echo "k_pu = $kpu"',
                   'echo "track_pg_mv = $track_pg"', 'echo "track_pu_mv = $track_pu"']
     lines += [".endc"]
     write("codes" if all_codes else "tracking", lines)
