@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists pattern codes test unit signoff pending clean
+.PHONY: all netlists pattern codes crossings test unit signoff pending clean
 
 all: netlists
 
@@ -21,6 +21,10 @@ codes: netlists
 	$(PYTHON) scripts/codes.py
 	$(PYTHON) scripts/plot_codes.py
 	$(PYTHON) scripts/gen_benches.py
+
+# Shortest bench of each block at the crossings the locked corners leave out; not run in CI.
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -375,7 +375,10 @@ MEASURED_CELL = "xarray.xcell_5_0"      # row 5, column 0: bit 0 with A0 low
 STORAGE_NODE = MEASURED_CELL + ".q"     # the node on BL0, high before the write
 MARGINAL_NODE = "xmarginal.q"
 SWEEP_LOW = -0.4        # V, below ground so that a cell with a negative margin still reads
-RAMP_RATE = 1.0         # mV/ns, slow against the cell's own response
+RAMP_RATE = 1.0         # mV/ns, coarse ramp that finds the flip window
+FINE_RATE = 0.025       # mV/ns, within 0.7 mV of a DC sweep on the bitcell
+FINE_ABOVE = 0.015      # V, window above the coarse flip level
+FINE_BELOW = 0.003      # V
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
 TEST_START = 1000.0     # ns, test rail settled after entering its mode
 LEVEL_TIME = 2000.0     # ns, write path and pull-up rail settled
@@ -411,19 +414,33 @@ def ramp(start):
     return start, stop
 
 
-def margin_sweep(tag, start):
+def margin_sweep(tag, start, hold_levels=False):
     """BL0 ramped down from VDD with both cells holding a 1: the level at which each flips.
 
     A slow transient from initial conditions stands in for the DC sweep: a DC
     operating point of 256 latches beside the idle step buffers falls into gmin
-    stepping at every point, about a hundred times the cost."""
+    stepping at every point, about a hundred times the cost. A cell near its flip
+    point slows down, so a 1 mV/ns ramp reads about 7 mV low. The coarse ramp
+    only finds the window, and a second ramp at 0.025 mV/ns through that window
+    gives the margin within 1 mV of a DC sweep."""
     begin, stop = ramp(start)
     lines = [f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {stop:.0f}n {SWEEP_LOW} ]",
              f"tran 1n {stop:.0f}n uic"]
     for cell, node in CELLS:
+        lines += [f"meas tran coarse_{cell} find v(SWEEP) when v({node})=$half fall=1",
+                  *keep(f"coarse_{cell}", f"coarse_{cell}")]
+    window = (FINE_ABOVE + FINE_BELOW) * 1e3 / FINE_RATE
+    drop, hold = begin + 50, begin + 150
+    for cell, node in CELLS:
         name = f"wm_{tag}_{cell}"
-        lines += [f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
+        lines += [f"let top = $coarse_{cell} + {FINE_ABOVE}", f"let low = $coarse_{cell} - {FINE_BELOW}",
+                  f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {drop:.0f}n $&top {hold:.0f}n $&top {hold + window:.0f}n $&low ]",
+                  f"tran 2n {hold + window:.0f}n uic",
+                  f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
                   *keep(name, f"{name}_v * 1e3"), f'echo "{name}_mv = ${name}"']
+        if hold_levels:
+            lines += [f"let flip_at = {name}_v + 0.002",
+                      f"meas tran flip_{cell}_v find v({node}) when v(SWEEP)=$&flip_at", *keep(f"flip_{cell}", f"flip_{cell}_v")]
     return lines
 
 
@@ -524,10 +541,7 @@ def tracking(all_codes):
 
     # normal margins, both temperatures
     lines += [f"alter VSHIFT dc = {MARGINAL_SHIFT}"]
-    lines += ["option temp=-40", *margin_sweep("n_m40", NORMAL_START), "option temp=25", *margin_sweep("n_25", NORMAL_START)]
-    for cell, node in CELLS:
-        lines += [f"let flip_at = $wm_n_25_{cell} * 1e-3 + 0.002",
-                  f"meas tran flip_{cell}_v find v({node}) when v(SWEEP)=$&flip_at", *keep(f"flip_{cell}", f"flip_{cell}_v")]
+    lines += ["option temp=-40", *margin_sweep("n_m40", NORMAL_START), "option temp=25", *margin_sweep("n_25", NORMAL_START, True)]
 
     # pass-gate test
     lines += set_pins(TPG=1)
