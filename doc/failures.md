@@ -37,3 +37,4 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The first tt pattern run was killed after 36 minutes at 4.9 GB. It kept every node of the macro and, with no TMAX, ngspice capped its step at the 50 ps TSTEP. The whole-macro benches now save only the nodes that their measures read, give TMAX (0.5 ns for the pattern), start from a supply ramp with `uic` instead of an operating point that needed gmin stepping, and use KLU. The tt pattern then took 19 minutes and 2.3 GB.
 - The first `make codes` run timed out after 60 minutes. It ran nine 1.85 us margin ramps on the whole array with the default solver while four other runs shared the machine, and the pass-gate ramps at the higher codes took 7 to 11 minutes each. The codes bench now runs with KLU and may take 120 minutes, which suits a make target that CI does not run.
 - `make codes` reported a failed run after a complete one, because scripts/codes.py looked for the log under `codes/tt/` while signoff names the folder after the corner and the row's supply (`codes/tt_vdd_1.8/`). The path was corrected, and the script now fails only on a missing log or value, not on signoff's exit code alone.
+- With precharge off, the 1 mV/ns ramp still read the flip 7.0 mV (25 C) and 6.5 mV (-40 C) below a DC sweep of BL0 on the bitcell bench netlist at tt (864.9 against 871.9 mV), because the cell slows near its flip point and the ramp has moved on before the storage node crosses half VDD. Slower ramps closed the gap (0.1 mV/ns 1.6 mV, 0.05 mV/ns 1.0 mV, 0.025 mV/ns 0.6 mV low), and the tran step (1, 2 and 5 ns) moved the result by under 0.07 mV. A whole sweep at 0.025 mV/ns would take 35 us, so the benches now find each cell's flip with the coarse ramp and then sweep 15 mV above to 3 mV below it at 0.025 mV/ns.
