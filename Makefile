@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists pattern codes test unit signoff pending clean
+.PHONY: all netlists layout pattern codes test unit signoff pending clean
 
 all: netlists
 
@@ -11,6 +11,9 @@ netlists:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_core.py
 	$(PYTHON) scripts/gen_benches.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/peat_array.tcl
 
 # Main job: the pattern through the whole macro at the typical corner.
 pattern: netlists
