@@ -1,20 +1,10 @@
 #!/usr/bin/env python3
-"""Write cells/peat_array.spice: 16 x 16 bitcells, the replica column, the precharge row and wire loads."""
+"""Write cells/peat_array.spice: 16 x 16 bitcells, the replica column and the precharge row."""
 
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-
-# Cell pitch assumed under ordinary logic rules, with the 2 um pull-up channels
-# running along the bitlines.
-CELL_WIDTH_UM = 5.0
-CELL_HEIGHT_UM = 4.0
-PRECHARGE_HEIGHT_UM = 3.0
-WIRE_FF_PER_UM = 0.2
-
-BITLINE_FF = WIRE_FF_PER_UM * (ROWS * CELL_HEIGHT_UM + PRECHARGE_HEIGHT_UM)
-WORDLINE_FF = WIRE_FF_PER_UM * COLUMNS * CELL_WIDTH_UM
 
 # Replica cells that pull RBL down together; the real bitlines have split by
 # about VDD/(2 REPLICA_ACTIVE) when RBL reaches VDD/2.
@@ -40,15 +30,6 @@ def netlist():
     for c in range(COLUMNS):
         lines.append(f"XPRE_{c} BL{c} BLB{c} PCB VDD peat_precharge")
     lines.append("XPRE_R RBL VDD PCB VDD peat_precharge")
-    lines += ["", f"* BITLINE WIRES, {ROWS * CELL_HEIGHT_UM + PRECHARGE_HEIGHT_UM:g} um each"]
-    for c in range(COLUMNS):
-        lines.append(f"CBL{c} BL{c} VSS {BITLINE_FF:.1f}f")
-        lines.append(f"CBLB{c} BLB{c} VSS {BITLINE_FF:.1f}f")
-    lines.append(f"CRBL RBL VSS {BITLINE_FF:.1f}f")
-    lines += ["", f"* WORDLINE WIRES, {COLUMNS * CELL_WIDTH_UM:g} um each"]
-    for r in range(ROWS):
-        lines.append(f"CWL{r} WL{r} VSS {WORDLINE_FF:.1f}f")
-    lines.append(f"CRWL RWL VSS {WIRE_FF_PER_UM * CELL_WIDTH_UM:.1f}f")
     lines += [".ends", ""]
     return "\n".join(lines)
 
