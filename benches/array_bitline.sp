@@ -78,8 +78,6 @@ XARRAY BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 run
 let c_bl_ff = -imag(i(vbl0)) / (2 * pi * 1e6) * 1e15
 print c_bl_ff
-let q_cell_5_0 = real(v(xarray.xcell_5_0.q))
-print q_cell_5_0
 .endc
 
 .end

@@ -146,9 +146,9 @@ rect li [expr {$W - 1.65}] -0.085 [expr {$W - 1.22}] 0.085
 
 # TAP ROW
 # Substrate taps on both column edges, shared with the mirrored columns, and a
-# well tap under the supply line. Latch-up reach stops at every well strip, so
-# each ground strip between two wells needs its own substrate tap. Symmetric in y, so it serves below, between and
-# above the rows.
+# well tap under the supply line. Each ground strip between two wells needs its
+# own substrate tap. The row is symmetric in y, so one cell serves below, between
+# and above the rows.
 cellname create array_tap
 load array_tap
 set yt [expr {$TAP / 2}]
