@@ -1,9 +1,10 @@
-# PEAT build, benches and checks. signoff and ngspice are taken from PATH.
+# PEAT build, benches and checks. signoff, ngspice and magic are taken from PATH.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists layout pattern codes test unit signoff pending clean
+.PHONY: all netlists layout layout_plot pattern codes test unit signoff pending clean
 
 all: netlists
 
@@ -14,6 +15,10 @@ netlists:
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/peat_array.tcl
+
+# KLayout's Python module is in $(PYTHON_EXE), not in the system Python.
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 # Main job: the pattern through the whole macro at the typical corner.
 pattern: netlists
@@ -28,7 +33,8 @@ codes: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/array.toml
 	signoff run $(CONFIG)
 
 pending:
