@@ -2,19 +2,17 @@
 .include ../cells/peat_stepgen.spice
 .include ../cells/peat_bitcell.spice
 
-.param pg=0 pu=0 c2=0 c1=0 c0=0 data=0
-
 * SUPPLIES
 * The step generator has its own source, so its current excludes the loads and the pin buffers.
 vsg VDDSG 0 {vdd}
 vdd VDD 0 {vdd}
 
 * TEST PINS
-vpg PGIN 0 {pg*vdd}
-vpu PUIN 0 {pu*vdd}
-vc2 C2IN 0 {c2*vdd}
-vc1 C1IN 0 {c1*vdd}
-vc0 C0IN 0 {c0*vdd}
+vpg PGIN 0 0
+vpu PUIN 0 0
+vc2 C2IN 0 0
+vc1 C1IN 0 0
+vc0 C0IN 0 0
 xbpg PGIN 0 0 VDD VDD TPG sky130_fd_sc_hd__buf_2
 xbpu PUIN 0 0 VDD VDD TPU sky130_fd_sc_hd__buf_2
 xbc2 C2IN 0 0 VDD VDD TCODE2 sky130_fd_sc_hd__buf_2
@@ -50,7 +48,7 @@ cwl15 WL15 0 40f
 * Eight write drivers write the word of data into row 0 through the column multiplexers.
 * After the cells flip, their pull-downs draw current from the raised VBLL through the pass gates.
 * Column 1 of every bit stays precharged, and its read switches hold the sense nodes there.
-vdata DATAIN 0 {data*vdd}
+vdata DATAIN 0 0
 xbdata DATAIN 0 0 VDD VDD DATA sky130_fd_sc_hd__buf_2
 xbwd ENIN 0 0 VDD VDD WDEN sky130_fd_sc_hd__buf_2
 xbwr ENIN 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_2
@@ -100,18 +98,24 @@ xprecharge7b BL7B BLB7B 0 VDD peat_precharge
 set num_threads=1
 set worst = 0
 
+* The pins are altered between operating points rather than reset, which would
+* expand the kit's models again at every code.
+op
+let supply = v(vdd)
+set vsup = $&supply
+
 * PASS-GATE TEST
-alterparam pg=1
-alterparam pu=0
-alterparam data=0
+alter vpg dc = $vsup
 foreach k 1 2 3 4 5 6 7
   let b2 = floor($k/4)
   let b1 = floor(($k - 4*b2)/2)
   let b0 = $k - 4*b2 - 2*b1
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
-  reset
+  let level = b2*$vsup
+  alter vc2 dc = $&level
+  let level = b1*$vsup
+  alter vc1 dc = $&level
+  let level = b0*$vsup
+  alter vc0 dc = $&level
   op
   let err = 1000*(v(vwl) - v(vdd)*(1 - $k/96))
   let aerr = abs(err)
@@ -125,18 +129,21 @@ echo "test_pg_ua = $&isg"
 
 * PULL-UP TEST
 * The word is written as all zeros and as all ones, so both bitline sides load VBLL.
-alterparam pg=0
-alterparam pu=1
+alter vpg dc = 0
+alter vpu dc = $vsup
 foreach k 1 2 3 4 5 6 7
   let b2 = floor($k/4)
   let b1 = floor(($k - 4*b2)/2)
   let b0 = $k - 4*b2 - 2*b1
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
+  let level = b2*$vsup
+  alter vc2 dc = $&level
+  let level = b1*$vsup
+  alter vc1 dc = $&level
+  let level = b0*$vsup
+  alter vc0 dc = $&level
   foreach state 0 1
-    alterparam data = $state
-    reset
+    let level = $state*$vsup
+    alter vdata dc = $&level
     op
     let err = 1000*(v(vbll) - v(vdd)*$k/96)
     let aerr = abs(err)
@@ -156,12 +163,11 @@ echo "step_error_mv = $worst"
 
 * NORMAL MODE
 * Taken from a transient, since a failed operating point would silently become one.
-alterparam pu=0
-alterparam c2=0
-alterparam c1=0
-alterparam c0=0
-alterparam data=0
-reset
+alter vpu dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vdata dc = 0
 tran 10n 4u
 meas tran isupply avg i(vsg) from=3u to=4u
 let normal = -1e6*isupply

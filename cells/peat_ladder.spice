@@ -53,7 +53,7 @@ XRU48 NU47 MIDT VSS sky130_fd_pr__res_high_po w=1 l=8
 * MIDDLE SWITCH
 * Its resistance only scales every tap by Ron/96R here. Both devices see about 0.9 V of drive with body effect, hence the width.
 XMSWN MIDT EN MIDB VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMSWP MIDT ENB MIDB VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMSWP MIDT ENB MIDB VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * LOWER HALF
 XRL1 MIDB NL47 VSS sky130_fd_pr__res_high_po w=1 l=8
