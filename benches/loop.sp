@@ -1,18 +1,20 @@
 * step buffer loop gain and phase margin, probe between OUT and INN
 .include ../cells/peat_bitcell.spice
+.include ../cells/peat_stepgen.spice
 
 .param code=1 pgmode=1
 
 vdd VDD 0 {vdd}
 
 * MODE PINS
-* pgmode=1 runs buffer_n with the footer on, pgmode=0 runs buffer_p with the header on.
+* pgmode=1 runs buffer_n with the header released and the footer on, pgmode=0 runs
+* buffer_p with the header on and the footer released, as after the entry sequence.
 vpgon PGIN 0 {pgmode*vdd}
 vpuon PUIN 0 {(1-pgmode)*vdd}
-vpuonb PUBIN 0 {pgmode*vdd}
 xbpg PGIN 0 0 VDD VDD PGON sky130_fd_sc_hd__buf_2
 xbpu PUIN 0 0 VDD VDD PUON sky130_fd_sc_hd__buf_2
-xbpub PUBIN 0 0 VDD VDD PUONB sky130_fd_sc_hd__buf_2
+xbhdr PGIN 0 0 VDD VDD HDROFF sky130_fd_sc_hd__buf_2
+xbftr PGIN 0 0 VDD VDD FTRON sky130_fd_sc_hd__buf_2
 vlad LADON 0 {vdd}
 vladb LADONB 0 0
 
@@ -21,11 +23,11 @@ vladb LADONB 0 0
 xladder TOP1 TOP2 TOP3 TOP4 TOP5 TOP6 TOP7 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 LADON LADONB VDD 0 peat_ladder
 vselb1 SELB1 0 {(code==1) ? 0 : vdd}
 vsel1 SEL1 0 {(code==1) ? vdd : 0}
-xmmt1 TOP1 SELB1 INPN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmt1 TOP1 SELB1 INPN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmmb1 BOT1 SEL1 INPP 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vselb7 SELB7 0 {(code==7) ? 0 : vdd}
 vsel7 SEL7 0 {(code==7) ? vdd : 0}
-xmmt7 TOP7 SELB7 INPN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmt7 TOP7 SELB7 INPN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmmb7 BOT7 SEL7 INPP 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwtapn INPN 0 20f
 cwtapp INPP 0 20f
@@ -40,6 +42,10 @@ vprn SRCN 0 dc 0 ac {pgmode}
 lprp VBLL INNP 1e6
 cprp INNP SRCP 1
 vprp SRCP 0 dc 0 ac {1-pgmode}
+
+* RAIL LOAD
+* Header, footer, decoupling and rail wires of the step generator itself.
+xrails VWL VBLL HDROFF FTRON VDD 0 peat_stepgen_rails
 
 * ROW DECODER ON VWL
 * Row 0 selected with WLEN high, so one driver holds its wordline on VWL and 15 are idle.
@@ -64,6 +70,9 @@ cwl13 WL13 0 40f
 cwl14 WL14 0 40f
 cwl15 WL15 0 40f
 
+* The other eight cells of row 0 sit on the precharged columns, and the wire is the array's 80 um.
+cwl0 WL0 0 16f
+
 * WHOLE-WORD WRITE ON VBLL
 * Eight write drivers write the word of data into row 0 through the column multiplexers.
 * After the cells flip, their pull-downs draw current from the raised VBLL through the pass gates.
@@ -78,41 +87,49 @@ xmux0 BL0A BLB0A BL0B BLB0B SL0 SLB0 W0 WB0 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell0 BL0A BLB0A WL0 VDD 0 peat_bitcell
 xprecharge0a BL0A BLB0A VDD VDD peat_precharge
 xprecharge0b BL0B BLB0B 0 VDD peat_precharge
+xcell0b BL0B BLB0B WL0 VDD 0 peat_bitcell
 xdriver1 DATA WDEN W1 WB1 VBLL VDD 0 peat_write_driver
 xmux1 BL1A BLB1A BL1B BLB1B SL1 SLB1 W1 WB1 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell1 BL1A BLB1A WL0 VDD 0 peat_bitcell
 xprecharge1a BL1A BLB1A VDD VDD peat_precharge
 xprecharge1b BL1B BLB1B 0 VDD peat_precharge
+xcell1b BL1B BLB1B WL0 VDD 0 peat_bitcell
 xdriver2 DATA WDEN W2 WB2 VBLL VDD 0 peat_write_driver
 xmux2 BL2A BLB2A BL2B BLB2B SL2 SLB2 W2 WB2 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell2 BL2A BLB2A WL0 VDD 0 peat_bitcell
 xprecharge2a BL2A BLB2A VDD VDD peat_precharge
 xprecharge2b BL2B BLB2B 0 VDD peat_precharge
+xcell2b BL2B BLB2B WL0 VDD 0 peat_bitcell
 xdriver3 DATA WDEN W3 WB3 VBLL VDD 0 peat_write_driver
 xmux3 BL3A BLB3A BL3B BLB3B SL3 SLB3 W3 WB3 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell3 BL3A BLB3A WL0 VDD 0 peat_bitcell
 xprecharge3a BL3A BLB3A VDD VDD peat_precharge
 xprecharge3b BL3B BLB3B 0 VDD peat_precharge
+xcell3b BL3B BLB3B WL0 VDD 0 peat_bitcell
 xdriver4 DATA WDEN W4 WB4 VBLL VDD 0 peat_write_driver
 xmux4 BL4A BLB4A BL4B BLB4B SL4 SLB4 W4 WB4 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell4 BL4A BLB4A WL0 VDD 0 peat_bitcell
 xprecharge4a BL4A BLB4A VDD VDD peat_precharge
 xprecharge4b BL4B BLB4B 0 VDD peat_precharge
+xcell4b BL4B BLB4B WL0 VDD 0 peat_bitcell
 xdriver5 DATA WDEN W5 WB5 VBLL VDD 0 peat_write_driver
 xmux5 BL5A BLB5A BL5B BLB5B SL5 SLB5 W5 WB5 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell5 BL5A BLB5A WL0 VDD 0 peat_bitcell
 xprecharge5a BL5A BLB5A VDD VDD peat_precharge
 xprecharge5b BL5B BLB5B 0 VDD peat_precharge
+xcell5b BL5B BLB5B WL0 VDD 0 peat_bitcell
 xdriver6 DATA WDEN W6 WB6 VBLL VDD 0 peat_write_driver
 xmux6 BL6A BLB6A BL6B BLB6B SL6 SLB6 W6 WB6 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell6 BL6A BLB6A WL0 VDD 0 peat_bitcell
 xprecharge6a BL6A BLB6A VDD VDD peat_precharge
 xprecharge6b BL6B BLB6B 0 VDD peat_precharge
+xcell6b BL6B BLB6B WL0 VDD 0 peat_bitcell
 xdriver7 DATA WDEN W7 WB7 VBLL VDD 0 peat_write_driver
 xmux7 BL7A BLB7A BL7B BLB7B SL7 SLB7 W7 WB7 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell7 BL7A BLB7A WL0 VDD 0 peat_bitcell
 xprecharge7a BL7A BLB7A VDD VDD peat_precharge
 xprecharge7b BL7B BLB7B 0 VDD peat_precharge
+xcell7b BL7B BLB7B WL0 VDD 0 peat_bitcell
 
 .control
 set num_threads=1
