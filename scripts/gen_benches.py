@@ -5,6 +5,8 @@ import random
 from dataclasses import dataclass
 from pathlib import Path
 
+import gen_array
+
 ROOT = Path(__file__).resolve().parent.parent
 SEED = 2612
 
@@ -294,20 +296,73 @@ def standby():
 
 # SCREEN, us
 TEST_PERIOD = 4.0
-SETTLE_WINDOW = 8.0
+SETTLE_WINDOW = 6.0
 TEST_PINS = ("TPG", "TPU", "TCODE2", "TCODE1", "TCODE0")
+NOMINAL_WORDS = ((6, 0x00, 0xFF), (25, 0xFF, 0x00))
+
+# Weak cells exist in this bench only. The DC source in series with the gate of the
+# pass gate on BL gives a normal write margin of 17.3 mV at 25 C and tt, against 37.5 mV
+# steps at code 2, and -14.6 mV with the pass-gate test on. The other side is nominal, so
+# writing a 1 always works and sets a known state before the weak 0 is written.
+# A normal-mode wordline pulse (about 2 ns) is far too short for a cell this close to
+# its flip point, so the weak cells are first written with TPG high at code 0, where
+# the wordline is held for the clock's high phase and the rails are those of normal mode.
+WEAK_SHIFT = 1.02       # V
+WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 
 
-def screen_accesses():
-    return [Access(True, 6, 0x00), Access(True, 25, 0xFF), Access(False, 6, 0x00), Access(False, 25, 0xFF),
-            Access(True, 6, 0xFF), Access(True, 25, 0x00), Access(False, 6, 0xFF), Access(False, 25, 0x00), idle()]
+def weak_cell():
+    return [".subckt weak_cell BL BLB WL VDD VSS shift=0",
+            "XTRUE QB Q BL GATE VDD VSS peat_halfcell",
+            "VSHIFT WL GATE {shift}",
+            "XCOMP Q QB BLB WL VDD VSS peat_halfcell",
+            ".ends weak_cell"]
+
+
+def screen_array():
+    """The macro's array with the weak cells in place of two of its cells."""
+    text = gen_array.netlist()
+    for address, bit, _, _ in WEAK_CELLS.values():
+        row, column = address >> 1, 2 * bit + (address & 1)
+        cell = f"XCELL_{row}_{column} BL{column} BLB{column} WL{row} VDD VSS "
+        text = text.replace(cell + "peat_bitcell", cell + f"weak_cell shift={WEAK_SHIFT}")
+    return text.splitlines()
+
+
+@dataclass
+class Check:
+    moment: float       # us
+    expected: int
+    weak_bit: int = -1  # bit of a weak cell whose write is expected to fail
+    written: int = 0
+
+
+def reference_accesses():
+    """Each weak cell takes a 1 and then the weak 0 at code 0."""
+    accesses = []
+    for address, _, one, _ in WEAK_CELLS.values():
+        accesses.append(Access(True, address, one))
+    for address, _, _, zero in WEAK_CELLS.values():
+        accesses.append(Access(True, address, zero))
+    for address, _, _, zero in WEAK_CELLS.values():
+        accesses.append(Access(False, address, zero))
+    return accesses + [idle()]
+
+
+def test_accesses(mode):
+    """Nominal words both ways, then the weak cell of the mode: a 1 that holds and a 0 that fails."""
+    address, bit, one, zero = WEAK_CELLS[mode]
+    (first, first_a, first_b), (second, second_a, second_b) = NOMINAL_WORDS
+    accesses = [Access(True, first, first_a), Access(True, second, second_a), Access(True, address, one),
+                Access(False, first, first_a), Access(False, second, second_a),
+                Access(True, first, first_b), Access(True, second, second_b), Access(True, address, zero),
+                Access(False, second, second_b), Access(False, first, first_b),
+                Access(False, address, zero | (1 << bit)), idle()]
+    return accesses, (address, bit, zero)
 
 
 def screen():
-    """Both test modes in one run: settle after the mode pin rises, then clock slowly."""
-    accesses = screen_accesses()
-    cycles = len(accesses)
-    mode_us = SETTLE_WINDOW + cycles * TEST_PERIOD + 1.0
+    """The weak cells at code 0, then both test modes at the fixed codes, all at the test clock."""
     rng = random.Random(SEED + 4)
     waves = {pin: [(0.0, "0")] for pin in PIN_ORDER + list(TEST_PINS)}
 
@@ -316,55 +371,96 @@ def screen():
         if level != last:
             waves[pin] += [(moment_us * 1e3, last), (moment_us * 1e3 + EDGE, level)]
 
-    reads = []
-    for mode, (pin, code) in enumerate((("TPG", "k_pg"), ("TPU", "k_pu"))):
-        begin = 0.5 + mode * mode_us
-        step(pin, begin, "1")
-        for bit, weight in zip(("TCODE2", "TCODE1", "TCODE0"), (4, 2, 1)):
-            step(bit, begin, f"(floor({code}/{weight})-2*floor({code}/{2 * weight}))")
+    checks = []
+
+    def clock(accesses, first_edge, weak=None):
         for cycle, access in enumerate(accesses):
-            edge = begin + SETTLE_WINDOW + cycle * TEST_PERIOD
+            edge = first_edge + cycle * TEST_PERIOD
             for name, level in levels(access, rng).items():
                 step(name, edge - TEST_PERIOD / 2, str(level))
             step("CLK", edge, "1")
             step("CLK", edge + TEST_PERIOD / 2, "0")
-            if not access.write:
-                reads.append((edge + TEST_PERIOD, access))
-        step(pin, begin + mode_us - 0.5, "0")
-    stop_us = 2 * mode_us + 0.5
-    lines = header("PEAT screen: both test modes at the fixed codes and the test clock", "screen")
+            if access.enable and not access.write:
+                check = Check(edge + TEST_PERIOD, access.word)
+                if weak and access.address == weak[0]:
+                    check.weak_bit, check.written = weak[1], (weak[2] >> weak[1]) & 1
+                checks.append(check)
+        return first_edge + len(accesses) * TEST_PERIOD
+
+    begin = 0.5
+    step("TPG", begin, "1")
+    end = clock(reference_accesses(), begin + TEST_PERIOD) + 0.5
+    step("TPG", end, "0")
+    end += 0.5
+    entries = []
+    for pin, code, mode in (("TPG", "k_pg", "pg"), ("TPU", "k_pu", "pu")):
+        begin = end
+        step(pin, begin, "1")
+        for bit, weight in zip(("TCODE2", "TCODE1", "TCODE0"), (4, 2, 1)):
+            step(bit, begin, f"(floor({code}/{weight})-2*floor({code}/{2 * weight}))")
+        accesses, weak = test_accesses(mode)
+        first_edge = begin + SETTLE_WINDOW
+        entries.append((mode, begin, first_edge, len(accesses)))
+        end = clock(accesses, first_edge, weak) + 0.5
+        step(pin, end, "0")
+        for bit in ("TCODE2", "TCODE1", "TCODE0"):
+            step(bit, end, "0")
+        end += 0.5
+    stop_us = end
+
+    lines = header("PEAT screen: weak cells at code 0, then both test modes at the fixed codes and the test clock",
+                   "screen")
+    lines.remove(".include ../cells/peat_array.spice")
     lines.insert(2, ".include screen_codes.sp")
+    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(), *screen_array(), ""]
     lines += [f"VDD VDD 0 {POWER_UP}", *macro(" ".join(TEST_PINS)), *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
     for pin in PIN_ORDER + list(TEST_PINS):
         points = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in waves[pin])
         lines.append(f"V{pin} SRC_{pin} 0 PWL({points})")
         lines.append(f"Xbuf{pin} SRC_{pin} 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
-    lines += ["", ".control", *save(*OUTPUTS, "v(xdut.xcore.VWL)", "v(xdut.xcore.VBLL)"), f"tran 10n {stop_us * 1e3:.0f}n 0 10n uic"]
-    lines += ["meas tran supply_level avg v(VDD) from=0.1u to=0.4u", "let half = supply_level / 2", "let screen_errors = 0"]
-    for index, (moment, access) in enumerate(reads):
+    release = "xdut.xcore.xstepgen.release"
+    lines += ["", ".csparam kpg = {k_pg}", ".csparam kpu = {k_pu}", "", ".control",
+              *save(*OUTPUTS, "v(xdut.xcore.VWL)", "v(xdut.xcore.VBLL)", f"v({release})"),
+              f"tran 10n {stop_us * 1e3:.0f}n 0 10n uic"]
+
+    # READ CHECKS
+    lines += ["meas tran supply_level avg v(VDD) from=0.1u to=0.4u", "let half = supply_level / 2",
+              "let screen_errors = 0", "let weak_caught = 0"]
+    for index, check in enumerate(checks):
         for n in range(BITS):
             name = f"q_r{index}_b{n}"
-            lines.append(f"meas tran {name} find v(Q{n}) at={moment + 0.5:.3f}u")
-            lines.append(f"let screen_errors = screen_errors + (({name} gt half) ne {(access.word >> n) & 1})")
+            lines.append(f"meas tran {name} find v(Q{n}) at={check.moment + 0.5:.3f}u")
+            lines.append(f"let screen_errors = screen_errors + (({name} gt half) ne {(check.expected >> n) & 1})")
+            if n == check.weak_bit:
+                lines.append(f"let weak_caught = weak_caught + (({name} gt half) ne {check.written})")
+
+    # ENTRY AND RAIL
+    # Overshoot is how far the rail passes its final level after the header or footer is
+    # released, and the settle time runs from the mode pin to the last entry into 2 mV.
     lines.append("let rail_error_mv = 0")
-    lines.append("let settle_us = 0")
-    for mode, (rail, name) in enumerate((("xdut.xcore.VWL", "pg"), ("xdut.xcore.VBLL", "pu"))):
-        begin = 0.5 + mode * mode_us
-        quiet = begin + SETTLE_WINDOW - 0.2
-        lines.append(f"meas tran settled_{name} find v({rail}) at={quiet:.3f}u")
-        lines.append(f"let upper_{name} = settled_{name} + 2m")
-        lines.append(f"let lower_{name} = settled_{name} - 2m")
-        # The rail is settled once it enters the 2 mV band for the last time before clocking.
-        lines.append(f"meas tran enter_{name} when v({rail})=$&lower_{name} cross=last from={begin:.3f}u to={quiet:.3f}u")
-        lines.append(f"meas tran enter_high_{name} when v({rail})=$&upper_{name} cross=last from={begin:.3f}u to={quiet:.3f}u")
-        lines.append(f"let settle_{name}_us = (max(enter_{name}, enter_high_{name}) - {begin:.3f}u) * 1e6")
-        lines.append(f'echo "settle_{name}_us = $&settle_{name}_us"')
-        lines.append(f"let settle_us = max(settle_us, settle_{name}_us)")
+    for mode, begin, first_edge, cycles in entries:
+        rail = "v(xdut.xcore.VWL)" if mode == "pg" else "v(xdut.xcore.VBLL)"
+        nominal = "supply_level * (1 - kpg / 96)" if mode == "pg" else "supply_level * kpu / 96"
+        quiet = first_edge - 0.2
+        lines += [f"let nominal_{mode} = {nominal}",
+                  f"meas tran final_{mode} find {rail} at={quiet:.3f}u",
+                  f"meas tran release_{mode} when v({release})=$&half rise=1 from={begin:.3f}u",
+                  f"meas tran low_{mode} min {rail} from=$&release_{mode} to={quiet:.3f}u",
+                  f"meas tran high_{mode} max {rail} from=$&release_{mode} to={quiet:.3f}u"]
+        if mode == "pg":
+            lines.append(f"let overshoot_{mode}_mv = max(0, final_{mode} - low_{mode}) * 1e3")
+        else:
+            lines.append(f"let overshoot_{mode}_mv = max(0, high_{mode} - final_{mode}) * 1e3")
+        # A rail that never leaves the band on one side has no crossing there, so the last
+        # time outside the band is taken from the vectors instead of a measure.
+        lines += [f"let outside_{mode} = (abs({rail} - final_{mode}) gt 2m) * (time ge {begin:.3f}u) * (time le {quiet:.3f}u)",
+                  f"let settle_{mode}_ns = (vecmax(outside_{mode} * time) - {begin:.3f}u) * 1e9",
+                  f'echo "overshoot_{mode}_mv = $&overshoot_{mode}_mv"', f'echo "settle_{mode}_ns = $&settle_{mode}_ns"']
         for cycle in range(cycles):
-            late = begin + SETTLE_WINDOW + cycle * TEST_PERIOD + TEST_PERIOD / 2 - 0.05
-            lines.append(f"meas tran rail_{name}_c{cycle} find v({rail}) at={late:.3f}u")
-            lines.append(f"let rail_error_mv = max(rail_error_mv, abs(rail_{name}_c{cycle} - settled_{name}) * 1e3)")
-    lines += ['echo "settle_us = $&settle_us"', 'echo "rail_error_mv = $&rail_error_mv"',
+            late = first_edge + cycle * TEST_PERIOD + TEST_PERIOD / 2 - 0.05
+            lines.append(f"meas tran rail_{mode}_c{cycle} find {rail} at={late:.3f}u")
+            lines.append(f"let rail_error_mv = max(rail_error_mv, abs(rail_{mode}_c{cycle} - nominal_{mode}) * 1e3)")
+    lines += ['echo "rail_error_mv = $&rail_error_mv"', 'echo "weak_caught = $&weak_caught"',
               'echo "screen_errors = $&screen_errors"', ".endc"]
     write("screen", lines)
 
