@@ -146,3 +146,55 @@ Second reading
        cycles and at the hold limit on even cycles.
      - control_timing bench (setup and hold by bisection at tt and ss_cold),
        pattern and access benches.
+
+Third reading
+-------------
+
+The first cut was read again with short single-corner runs on a copy of the
+tree. Findings 18 to 28 and the fixes taken are below. A covering run names
+the bench and corner, and the figures it gave are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 21
+     - The tracking and codes benches never drove PCB, so the precharge and
+       equaliser pulled BLB0 toward the swept BL0, and the margin read 12.7 mV
+       below a DC sweep with BLB at VDD (859.1 against 871.8 mV at tt).
+     - serious
+     - PCB is held high, BLB0 is held at VDD through its write driver, and a
+       second, marginal cell sits beside the nominal one. The 1 mV/ns ramp
+       still read 7 mV low, because the cell slows near its flip point, so each
+       flip is found by the coarse ramp and then swept again at 0.025 mV/ns
+       over 18 mV around it. On the bitcell bench netlist at tt that reads
+       0.6 mV below the DC sweep (871.30 against 871.92 mV at 25 C, 834.11
+       against 834.72 mV at -40 C), and the tracking bench gives 871.36 and
+       834.16 mV on the whole array.
+     - tracking bench (all its corners), codes bench, run by hand against a
+       DC sweep at tt.
+   * - 22
+     - DOUT holds until the next read, and 30 of 78 checkerboard reads
+       expected the word read just before, so a read that never fired passed.
+     - moderate
+     - Reads are ordered so that every checked read expects the complement of
+       the word read before it in every bit. The checkerboard, its inverse and
+       the walking words are kept (166 cycles).
+     - pattern bench at every corner.
+   * - 28
+     - The codes were chosen on the nominal cell, which flips with its bitline
+       near 0.87 V. A cell near zero margin at -40 C flips near 0 V and draws
+       a different current through the write path, and it is the cell that
+       the screen must catch.
+     - moderate
+     - The tracking and codes benches carry a marginal cell (its pass gate's
+       threshold raised by a 0.99 V series source, WM_N(-40 C) = 8.9 mV at tt)
+       and print its tracking in both modes. Each code is the one whose worst
+       distance from both cells' cold margins is least. The codes did not
+       move (k_PG = 2, k_PU = 2).
+     - codes bench (make codes), tracking bench.

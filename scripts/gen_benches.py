@@ -319,14 +319,36 @@ def weak_cell():
             ".ends weak_cell"]
 
 
+# The drawn array replaces any subcircuit named peat_array in a deck, so the bench
+# renames its own array, and the core and macro above it, to keep the weak cells.
+# Its wires are the extracted ones at tt (array configuration, bitline and wordline).
+SCREEN_WIRES = {"BL": 10.8e-15, "BLB": 10.8e-15, "WL": 21.1e-15}
+SCREEN_REPLICA_WIRES = {"RBL": 10.8e-15, "RWL": 7.9e-15}
+
+
 def screen_array():
     """The macro's array with the weak cells in place of two of its cells."""
-    text = gen_array.netlist()
+    text = gen_array.netlist().replace("peat_array", "screen_array")
     for address, bit, _, _ in WEAK_CELLS.values():
         row, column = address >> 1, 2 * bit + (address & 1)
         cell = f"XCELL_{row}_{column} BL{column} BLB{column} WL{row} VDD VSS "
         text = text.replace(cell + "peat_bitcell", cell + f"weak_cell shift={WEAK_SHIFT}")
-    return text.splitlines()
+    lines = text.splitlines()
+    end = max(n for n, line in enumerate(lines) if line.startswith(".ends"))
+    wires = ["* WIRES"]
+    for name, farads in SCREEN_WIRES.items():
+        wires += [f"C{name}{n} {name}{n} VSS {farads * 1e15:.1f}f" for n in range(16)]
+    wires += [f"C{name} {name} VSS {farads * 1e15:.1f}f" for name, farads in SCREEN_REPLICA_WIRES.items()]
+    return lines[:end] + wires + lines[end:]
+
+
+def screen_body():
+    """peat_core and peat_macro with the screen's own array in them."""
+    core = (ROOT / "cells" / "peat_core.spice").read_text()
+    body = (ROOT / "cells" / "peat_macro.spice").read_text()
+    core = core.replace("peat_array", "screen_array").replace("peat_core", "screen_core")
+    body = body.replace("peat_core", "screen_core").replace("peat_macro", "screen_macro")
+    return core.splitlines() + body.splitlines()
 
 
 @dataclass
@@ -410,10 +432,12 @@ def screen():
 
     lines = header("PEAT screen: weak cells at code 0, then both test modes at the fixed codes and the test clock",
                    "screen")
-    lines.remove(".include ../cells/peat_array.spice")
+    for name in ("peat_array", "peat_core", "peat_macro"):
+        lines.remove(f".include ../cells/{name}.spice")
     lines.insert(2, ".include screen_codes.sp")
-    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(), *screen_array(), ""]
-    lines += [f"VDD VDD 0 {POWER_UP}", *macro(" ".join(TEST_PINS)), *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
+    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(), *screen_array(), "", *screen_body(), ""]
+    dut = [line.replace("peat_macro", "screen_macro") for line in macro(" ".join(TEST_PINS))]
+    lines += [f"VDD VDD 0 {POWER_UP}", *dut, *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
     for pin in PIN_ORDER + list(TEST_PINS):
         points = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in waves[pin])
         lines.append(f"V{pin} SRC_{pin} 0 PWL({points})")
