@@ -4,7 +4,7 @@
 from pathlib import Path
 
 WIRE_FF_PER_UM = 0.2
-SLICE_UM = 6.0          # two cell columns of one data bit
+SLICE_UM = 10.0         # two 5 um cell columns of one data bit
 BITS = 8
 
 
@@ -45,7 +45,7 @@ def main():
             f"Xdriver{b} D{b} WDEN W{b} WB{b} VBLL VDD_WD VSS peat_write_driver",
         ]
     lines += ["", "* WIRE LOADS, 0.2 fF/um"]
-    lines += [wire(net, net, span) for net in ("SAE", "WDEN", "RDB0", "RDB1", "WR0", "WR1", "VBLL")]
+    lines += [wire(net, net, span) for net in ("PCB", "SAE", "WDEN", "RDB0", "RDB1", "WR0", "WR1", "VBLL")]
     lines += [wire(f"D{b}", f"D{b}", 30.0 + SLICE_UM * b) for b in range(BITS)]
     lines += [wire(f"DOUT{b}", f"DOUT{b}", 20.0) for b in range(BITS)]
     lines += [wire("VWL", "VWL", 40.0), ".ends"]
