@@ -1,6 +1,7 @@
 PEAT control and decoder, write, read, idle, alternating cycles and pass-gate test
 
 .include ../cells/peat_control.spice
+.include ../cells/peat_replica.spice
 
 * SUPPLIES
 * Separate sources give the control, decoder and wordline currents.
@@ -55,8 +56,8 @@ XBTPG TPG_S 0 0 VBUF VBUF TPG sky130_fd_sc_hd__buf_2
 VTPU TPU 0 0
 
 * BLOCKS
-XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 TPG TPU RA4 RA3 RA2 RA1 PCB WLEN SAE WDEN RDB0 RDB1 WR0 WR1 D7 D6 D5 D4 D3 D2 D1 D0 VDDC 0 peat_control
-XDEC RA4 RA3 RA2 RA1 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDDD 0 peat_decoder
+XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 TPG TPU RA4 RA3 RA2 RA1 PCB WLEN RD ROWEN RBL SAE WDEN RDB0 RDB1 WR0 WR1 D7 D6 D5 D4 D3 D2 D1 D0 VDDC 0 peat_control
+XDEC RA4 RA3 RA2 RA1 WLEN RD ROWEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VWL VDDD 0 peat_decoder
 
 * LOADS
 * Wordlines 40 fF, PCB 16 precharge gates plus wire to 150 fF, SAE 8 sense tails,
@@ -108,6 +109,29 @@ CD4 D4 0 3f
 CD5 D5 0 3f
 CD6 D6 0 3f
 CD7 D7 0 3f
+
+* REPLICA COLUMN
+* As in the array: four cells on RWL, twelve idle, one precharge, the bitline wire.
+XREP0 RBL RWL VREF 0 peat_replica
+XREP1 RBL RWL VREF 0 peat_replica
+XREP2 RBL RWL VREF 0 peat_replica
+XREP3 RBL RWL VREF 0 peat_replica
+XREP4 RBL 0 VREF 0 peat_replica
+XREP5 RBL 0 VREF 0 peat_replica
+XREP6 RBL 0 VREF 0 peat_replica
+XREP7 RBL 0 VREF 0 peat_replica
+XREP8 RBL 0 VREF 0 peat_replica
+XREP9 RBL 0 VREF 0 peat_replica
+XREP10 RBL 0 VREF 0 peat_replica
+XREP11 RBL 0 VREF 0 peat_replica
+XREP12 RBL 0 VREF 0 peat_replica
+XREP13 RBL 0 VREF 0 peat_replica
+XREP14 RBL 0 VREF 0 peat_replica
+XREP15 RBL 0 VREF 0 peat_replica
+XPRER RBL VREF PCB VREF peat_precharge
+CRBL RBL 0 15.4f
+CRWL RWL 0 3f
+CROWEN ROWEN 0 17f
 
 * Keep the 10 ps step ceiling. With 20 ps the clock edge after the idle cycle stops
 * with timestep too small (trapezoidal at tt, gear at ss_cold).

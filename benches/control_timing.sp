@@ -1,12 +1,14 @@
 PEAT control input setup and hold by bisection
 
 .include ../cells/peat_control.spice
+.include ../cells/peat_replica.spice
 
 * SUPPLIES
 VCTL VDDC 0 {vdd}
 VDEC VDDD 0 {vdd}
 VBUF VBUF 0 {vdd}
 VWL VWL 0 {vdd}
+VARR VARR 0 {vdd}
 
 * CLOCK AND INPUTS
 * Each input moves from v0 to v1 at its own time t (source 50 %), so several searches share a run.
@@ -59,8 +61,8 @@ VDIN7 DIN7_S 0 pwl(0 {v0DIN7} {tDIN7-0.05n} {v0DIN7} {tDIN7+0.05n} {v1DIN7})
 XBDIN7 DIN7_S 0 0 VBUF VBUF DIN7 sky130_fd_sc_hd__buf_2
 
 * BLOCKS AND LOADS
-XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 0 0 RA4 RA3 RA2 RA1 PCB WLEN SAE WDEN RDB0 RDB1 WR0 WR1 D7 D6 D5 D4 D3 D2 D1 D0 VDDC 0 peat_control
-XDEC RA4 RA3 RA2 RA1 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDDD 0 peat_decoder
+XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 0 0 RA4 RA3 RA2 RA1 PCB WLEN RD ROWEN RBL SAE WDEN RDB0 RDB1 WR0 WR1 D7 D6 D5 D4 D3 D2 D1 D0 VDDC 0 peat_control
+XDEC RA4 RA3 RA2 RA1 WLEN RD ROWEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VWL VDDD 0 peat_decoder
 CWL0 WL0 0 40f
 CWL1 WL1 0 40f
 CWL2 WL2 0 40f
@@ -92,6 +94,29 @@ CD4 D4 0 3f
 CD5 D5 0 3f
 CD6 D6 0 3f
 CD7 D7 0 3f
+
+* REPLICA COLUMN
+* As in the array: four cells on RWL, twelve idle, one precharge, the bitline wire.
+XREP0 RBL RWL VARR 0 peat_replica
+XREP1 RBL RWL VARR 0 peat_replica
+XREP2 RBL RWL VARR 0 peat_replica
+XREP3 RBL RWL VARR 0 peat_replica
+XREP4 RBL 0 VARR 0 peat_replica
+XREP5 RBL 0 VARR 0 peat_replica
+XREP6 RBL 0 VARR 0 peat_replica
+XREP7 RBL 0 VARR 0 peat_replica
+XREP8 RBL 0 VARR 0 peat_replica
+XREP9 RBL 0 VARR 0 peat_replica
+XREP10 RBL 0 VARR 0 peat_replica
+XREP11 RBL 0 VARR 0 peat_replica
+XREP12 RBL 0 VARR 0 peat_replica
+XREP13 RBL 0 VARR 0 peat_replica
+XREP14 RBL 0 VARR 0 peat_replica
+XREP15 RBL 0 VARR 0 peat_replica
+XPRER RBL VARR PCB VARR peat_precharge
+CRBL RBL 0 15.4f
+CRWL RWL 0 3f
+CROWEN ROWEN 0 17f
 
 .tran 10p 12.5n 0 10p
 

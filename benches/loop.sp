@@ -47,7 +47,7 @@ vrow ROWIN 0 0
 venable ENIN 0 {vdd}
 xbrow ROWIN 0 0 VDD VDD ROW sky130_fd_sc_hd__buf_2
 xben ENIN 0 0 VDD VDD WLEN sky130_fd_sc_hd__buf_2
-xdecoder ROW ROW ROW ROW WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD 0 peat_decoder
+xdecoder ROW ROW ROW ROW WLEN 0 VDD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VWL VDD 0 peat_decoder
 cwl1 WL1 0 40f
 cwl2 WL2 0 40f
 cwl3 WL3 0 40f

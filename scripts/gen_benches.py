@@ -498,7 +498,7 @@ def tracking(all_codes):
     words = " ".join(f"WL{r}" for r in range(16))
     lines += ["", "* WRITE PATH",
               "Xstepgen TPG TPU TCODE2 TCODE1 TCODE0 VWL VBLL VDD 0 peat_stepgen",
-              f"Xdecoder RA4 RA3 RA2 RA1 WLEN {words} VWL VDD 0 peat_decoder",
+              f"Xdecoder RA4 RA3 RA2 RA1 WLEN 0 VDD {words} RWL VWL VDD 0 peat_decoder",
               "Xarray " + " ".join(f"BL{c} BLB{c}" for c in range(2 * BITS)) + f" {words} PCB 0 RBL VDD 0 peat_array"]
     for b in range(BITS):
         lines += [f"Xmux{b} BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} SL{b} SLB{b} W{b} WB{b} RDB0 RDB1 WR0 WR1 VDD 0 peat_colmux",

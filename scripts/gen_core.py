@@ -7,6 +7,12 @@ WIRE_FF_PER_UM = 0.2
 SLICE_UM = 10.0         # two 5 um cell columns of one data bit
 BITS = 8
 
+# Control sits in the corner below the decoder, and the replica column lies between
+# the decoder and column 0, so RWL and RBL stay short. ROWEN runs the height of the
+# 16 rows and the replica row.
+CONTROL_TO_DECODER = {"RA1": 20.0, "RA2": 20.0, "RA3": 20.0, "RA4": 20.0, "RD": 15.0,
+                      "ROWEN": 85.0, "RWL": 10.0, "RBL": 10.0}
+
 
 def wire(name, node, length_um):
     return f"C{name} {node} VSS {WIRE_FF_PER_UM * length_um:.1f}f"
@@ -27,11 +33,11 @@ def main():
         f".subckt peat_core CLK CE WE A4 A3 A2 A1 A0 {data_in} {data_out} TPG TPU TCODE2 TCODE1 TCODE0 {supplies} VSS",
         "",
         "* CONTROL AND DECODE",
-        f"Xcontrol CLK CE WE A4 A3 A2 A1 A0 {data_in} TPG TPU RA4 RA3 RA2 RA1 PCB WLEN SAE WDEN RDB0 RDB1 WR0 WR1 {registered} VDD_CTL VSS peat_control",
-        f"Xdecoder RA4 RA3 RA2 RA1 WLEN {wordlines} VWL VDD_DEC VSS peat_decoder",
+        f"Xcontrol CLK CE WE A4 A3 A2 A1 A0 {data_in} TPG TPU RA4 RA3 RA2 RA1 PCB WLEN RD ROWEN RBL SAE WDEN RDB0 RDB1 WR0 WR1 {registered} VDD_CTL VSS peat_control",
+        f"Xdecoder RA4 RA3 RA2 RA1 WLEN RD ROWEN {wordlines} RWL VWL VDD_DEC VSS peat_decoder",
         "",
         "* ARRAY",
-        f"Xarray {bitlines} {wordlines} PCB VSS RBL VDD_ARRAY VSS peat_array",
+        f"Xarray {bitlines} {wordlines} PCB RWL RBL VDD_ARRAY VSS peat_array",
         "",
         "* STEP GENERATOR",
         "Xstepgen TPG TPU TCODE2 TCODE1 TCODE0 VWL VBLL VDD_STEP VSS peat_stepgen",
@@ -46,6 +52,7 @@ def main():
         ]
     lines += ["", "* WIRE LOADS, 0.2 fF/um"]
     lines += [wire(net, net, span) for net in ("PCB", "SAE", "WDEN", "RDB0", "RDB1", "WR0", "WR1", "VBLL")]
+    lines += [wire(net, net, length) for net, length in CONTROL_TO_DECODER.items()]
     lines += [wire(f"D{b}", f"D{b}", 30.0 + SLICE_UM * b) for b in range(BITS)]
     lines += [wire(f"DOUT{b}", f"DOUT{b}", 20.0) for b in range(BITS)]
     lines += [wire("VWL", "VWL", 40.0), ".ends"]
