@@ -229,8 +229,8 @@ def access():
     stop = last_capture(accesses)
     lines = header("PEAT access: clock to data out on reads that flip every bit", "access")
     lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "", ACCESS_OPTIONS, "",
-              ".control", *save(*OUTPUTS), f"tran 0.01n {stop:.1f}n 0 0.5n uic", *error_count(accesses, "read_errors"),
-              "let t_access_ns = 0"]
+              ".control", *save(*OUTPUTS, *SENSE_NODES), f"tran 0.01n {stop:.1f}n 0 0.5n uic",
+              *error_count(accesses, "read_errors"), "let t_access_ns = 0"]
     for cycle in (4, 5):
         edge = edge_time(cycle)
         lines.append(f"meas tran clock_c{cycle} when v(CLK)=$&half rise=1 from={edge - 1:.3f}n to={edge + 1:.3f}n")
@@ -238,8 +238,36 @@ def access():
             name = f"dout_c{cycle}_b{n}"
             lines.append(f"meas tran {name} when v(DOUT{n})=$&half cross=1 from={edge:.3f}n to={edge + PERIOD / 2:.3f}n")
             lines.append(f"let t_access_ns = max(t_access_ns, ({name} - clock_c{cycle}) * 1e9)")
-    lines += ['echo "t_access_ns = $&t_access_ns"', 'echo "read_errors = $&read_errors"', ".endc"]
+    lines += split_at_sense(accesses)
+    lines += ['echo "t_access_ns = $&t_access_ns"', 'echo "read_errors = $&read_errors"',
+              'echo "split_mv = $&split_mv"', ".endc"]
     write("access", lines)
+
+
+SENSE_NODES = ["v(xdut.xcore.sae)"] + [f"v(xdut.xcore.{side}{n})" for n in range(BITS) for side in ("sl", "slb")]
+
+
+def split_at_sense(accesses):
+    """Smallest sense-node split over every bit of every read, taken as SAE passes a tenth of VDD.
+
+    The read switches are open by then, so this is the split that the latch
+    resolves. A read whose SAE never rises leaves the figure at 0."""
+    lines = ["let tenth = supply_level / 10", "let split_mv = 10000", "let fired = 0"]
+    for cycle, access in enumerate(accesses):
+        if not (access.enable and not access.write):
+            continue
+        edge = edge_time(cycle)
+        lines.append(f"let sense_c{cycle} = 0")
+        lines.append(f"meas tran sense_c{cycle} when v(xdut.xcore.sae)=$&tenth rise=1 from={edge:.3f}n to={edge + PERIOD / 2:.3f}n")
+        lines.append(f"let fired = fired + (sense_c{cycle} gt 0)")
+        for n in range(BITS):
+            lines.append(f"meas tran sl_c{cycle}_b{n} find v(xdut.xcore.sl{n}) at=$&sense_c{cycle}")
+            lines.append(f"meas tran slb_c{cycle}_b{n} find v(xdut.xcore.slb{n}) at=$&sense_c{cycle}")
+            lines.append(f"let split_mv = min(split_mv, abs(sl_c{cycle}_b{n} - slb_c{cycle}_b{n}) * 1000)")
+    reads = sum(1 for a in accesses if a.enable and not a.write)
+    lines.append(f"if split_mv > 5000 | fired < {reads}")
+    lines += ["  let split_mv = 0", "end"]
+    return lines
 
 
 GROUPS = (("ARRAY", "array"), ("DEC", "decoder"), ("CTL", "control"), ("SENSE", "sense"),
