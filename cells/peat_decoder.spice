@@ -86,6 +86,7 @@ CWLEN WLEN VSS 4f
 * WORDLINE DRIVERS
 * The driver PMOS runs from VWL with its body on VDD. L=0.25 cuts its standby
 * leakage by about a decade against minimum length, so it is widened to keep the edge.
+* ROWEN falling ends a read wordline here, two gates from the replica detect.
 XMW0P1 WB0 PA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW0P2 WB0 PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW0N1 WB0 PA0 w0m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulsed input next to the output
