@@ -163,6 +163,29 @@ the bench and corner, and the figures it gave are in the README.
      - Severity
      - Fix taken
      - Covered by
+   * - 19
+     - Standby at ff_hot was 16.6 uA against the 2 uA stretch row, nearly all
+       in minimum-length PMOS that are off with the full supply across them.
+     - serious
+     - Every periphery PMOS moved from L = 0.15 to 0.18 um, and the large
+       drivers were widened to keep their edges (PCB driver 9.6 um, ACC, WCK,
+       SAE, WDEN and predecode drivers 2 um). The buffers' bias switches and
+       the ladder's middle PMOS are 1 um long. The standby bench now gives
+       1.09 uA at ff_hot, of which the step generator draws 0.22 uA.
+     - standby bench at ff_hot (stretch row).
+   * - 20
+     - The screen bench held only nominal cells, with 870 mV of margin against
+       steps of 34 and 56 mV, wrote two addresses, and compared the rail with
+       its own value 0.2 us earlier, so a stuck header or a wrong code passed.
+     - serious
+     - The bench builds its own array with one weak cell for each mode (a
+       1.02 V source in series with the BL-side pass gate's gate, a normal
+       margin of 17.3 mV at 25 C and tt). Each is written 1 and then 0 at
+       code 0, where it must write, and 1 and then 0 in its own test mode,
+       where the 0 must fail. screen_errors counts every bit that differs from
+       its expected value, and weak_caught counts the two expected failures.
+       The rail is judged against VDD(1 - k/96) or k VDD/96.
+     - screen bench at tt (rows screen_errors and screen_rail).
    * - 21
      - The tracking and codes benches never drove PCB, so the precharge and
        equaliser pulled BLB0 toward the swept BL0, and the margin read 12.7 mV
@@ -186,6 +209,48 @@ the bench and corner, and the figures it gave are in the README.
        the word read before it in every bit. The checkerboard, its inverse and
        the walking words are kept (166 cycles).
      - pattern bench at every corner.
+   * - 23
+     - Entering a test mode released the header, the buffer's output node and
+       every bias node at once, so VWL fell from 1.80 to 0.88 V at code 2 and
+       settled in 0.64 us, and VBLL overshot to 0.49 V at code 3.
+     - moderate
+     - The tap multiplexer sees code 0 until a STEP signal rises. Two slow
+       stages (three 0.55/20 um PMOS into a 10 x 10 um gate capacitor each)
+       release the header or footer about 2 us after entry, once the buffer
+       is up at -40 C, and step to the code about 2.2 us later. Header and
+       footer gates move slowly, and all of it resets at once when the mode
+       ends. At the codes in use the rail passes its final level by 0.0 mV
+       (pass-gate) and 0.1 mV (pull-up), and settles to 2 mV in 4.6 and
+       4.7 us at tt.
+     - screen bench at tt (overshoot and settle time in both modes). Hand
+       runs at code 7 on the step bench loads at every corner.
+   * - 24
+     - A bound on the rail from the release itself failed at codes of 3 and
+       up, and a saturated loop settled through its load current.
+     - moderate
+     - As 23. The bound is on the overshoot past the final level, at most
+       20 mV. At code 7 the pass-gate rail passes its level by 20.7 mV at
+       ff_hot (hand run), because buffer_n's gate node sits at its floor at
+       code 0. That case is listed as open.
+     - screen bench at tt; the code-7 case by hand only.
+   * - 25
+     - buffer_n's 600 um output PMOS gained little with 19 mV across it and
+       forced a 3 pF Miller capacitor of about 1,500 um2.
+     - moderate
+     - Output PMOS 150/0.35 um and a 26 x 26 um Miller capacitor (about
+       1.35 pF) with a 12 um nulling resistor. A 60 um device gave 56.8 dB at
+       sf_hot, hence 150 um. This saves 806 um2 of capacitor and 158 um2 of
+       gate, and the entry sequencer costs about 510 um2 of it back.
+     - loop bench at every corner (gain at least 60 dB, phase margin at least
+       45 deg).
+   * - 26
+     - The loop bench omitted the rail decoupling, the rail wire, the header
+       and footer junctions and WL0's load. With them the pass-gate phase
+       margin at code 7 fell from 93 to 77 deg at tt.
+     - moderate
+     - The rail parts are their own subcircuit, peat_stepgen_rails, and the
+       loop bench instantiates it, with row 0's cells and wire on VWL.
+     - loop bench at every corner.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline
        near 0.87 V. A cell near zero margin at -40 C flips near 0 V and draws

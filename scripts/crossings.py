@@ -38,6 +38,15 @@ def table_rows(path):
     return rows
 
 
+UNITS = ("_mv", "_ns", "_deg", "_db", "_ua", "_errors", "wrong_wl")
+
+
+def named_figures(text):
+    """The figures that carry a unit in their name; the raw measures are left out."""
+    kept = [item for item in text.split(", ") if item.split("=")[0].endswith(UNITS)]
+    return ", ".join(kept) or text
+
+
 def run_bench(bench):
     """One bench at every crossing in turn, since a bench's runs share one folder."""
     results = {}
@@ -47,7 +56,8 @@ def run_bench(bench):
         figures = None
         for line in done.stdout.splitlines():
             head, _, tail = line.partition(": ")
-            if head == f"{bench} {corner}":
+            # a row with an `at` adds its conditions after the corner
+            if head == f"{bench} {corner}" or head.startswith(f"{bench} {corner} "):
                 figures = tail
         table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
         results[corner] = (done.returncode, figures, table_rows(table))
@@ -75,7 +85,7 @@ def main():
                 continue
             failures += sum(1 for row in rows if not row[3].startswith("met"))
             text = "; ".join(f"{about}: {worst} ({limit}), {status}" for about, limit, worst, status in rows) or "no row"
-            lines.append(f"| {bench} | {block} | {corner} | {text} | {figures} |")
+            lines.append(f"| {bench} | {block} | {corner} | {text} | {named_figures(figures)} |")
     lines += ["", f"Rows missed or runs failed: {failures}.", ""]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
     print(f"crossings: {failures} rows missed or runs failed, table in doc/crossings.md")

@@ -528,8 +528,10 @@ FINE_RATE = 0.025       # mV/ns, within 0.7 mV of a DC sweep on the bitcell
 FINE_ABOVE = 0.015      # V, window above the coarse flip level
 FINE_BELOW = 0.003      # V
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
-TEST_START = 1000.0     # ns, test rail settled after entering its mode
-LEVEL_TIME = 2000.0     # ns, write path and pull-up rail settled
+# The step generator holds code 0 and its header or footer for about 4 us after the
+# mode is entered, then steps to the code, and settles to 2 mV by 6.5 us at the slow corners.
+TEST_START = 7500.0     # ns, test rail settled after entering its mode
+LEVEL_TIME = 8000.0     # ns, write path and pull-up rail settled after the entry sequence
 # Pass-gate threshold shift of the marginal cell, chosen at tt so that its
 # normal margin at -40 C lies near zero.
 MARGINAL_SHIFT = 0.99   # V
