@@ -575,18 +575,23 @@ def margin_sweep(tag, start, hold_levels=False):
     gives the margin within 1 mV of a DC sweep."""
     begin, stop = ramp(start)
     lines = [f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {stop:.0f}n {SWEEP_LOW} ]",
-             f"tran 1n {stop:.0f}n uic"]
+             f"tran 2n {stop:.0f}n uic"]
     for cell, node in CELLS:
         lines += [f"meas tran coarse_{cell} find v(SWEEP) when v({node})=$half fall=1",
                   *keep(f"coarse_{cell}", f"coarse_{cell}")]
+    # Both fine windows go into one transient, the higher one first, so a test-mode run
+    # waits out the step generator's entry once. The nominal cell has flipped long before
+    # the marginal cell's window, as it would after the fast drop of a separate run.
     window = (FINE_ABOVE + FINE_BELOW) * 1e3 / FINE_RATE
-    drop, hold = begin + 50, begin + 150
+    points, time = [f"0 $vsup {begin:.0f}n $vsup"], begin
+    for n, (cell, _) in enumerate(CELLS):
+        lines += [f"let top{n} = $coarse_{cell} + {FINE_ABOVE}", f"let low{n} = $coarse_{cell} - {FINE_BELOW}"]
+        points += [f"{time + 50:.0f}n $&top{n}", f"{time + 150:.0f}n $&top{n}", f"{time + 150 + window:.0f}n $&low{n}"]
+        time += 150 + window
+    lines += [f"alter @VSWEEP[pwl] = [ {' '.join(points)} ]", f"tran 2n {time:.0f}n uic"]
     for cell, node in CELLS:
         name = f"wm_{tag}_{cell}"
-        lines += [f"let top = $coarse_{cell} + {FINE_ABOVE}", f"let low = $coarse_{cell} - {FINE_BELOW}",
-                  f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {drop:.0f}n $&top {hold:.0f}n $&top {hold + window:.0f}n $&low ]",
-                  f"tran 2n {hold + window:.0f}n uic",
-                  f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
+        lines += [f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
                   *keep(name, f"{name}_v * 1e3"), f'echo "{name}_mv = ${name}"']
         if hold_levels:
             lines += [f"let flip_at = {name}_v + 0.002",
