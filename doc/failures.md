@@ -12,6 +12,14 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - buffer_p had 54 dB of loop gain at sf_hot, because the fold current sinks were near saturation. They were lengthened to 24/8 with 16/2 cascodes.
 - The step was 0.86 mV low at code 7. The ladder's middle transmission gate (4/8 um) had about 1.9 kOhm on-resistance with only 0.9 V of drive. It was widened to 24/48 um.
 - A bench parameter named `ln` clashed with ngspice's ln() function and was renamed.
+- The first entry sequencer released the rail 135 ns after entry, and VWL still dipped to 1.25 V. Larger gate capacitors and three long PMOS in series slowed each stage to about 2 us.
+- With the header held at code 0, buffer_n's gate node only reaches 1.4 V, so an abrupt header release let the 20 uA load pull VWL to 1.45 V. The header gate now rises slowly.
+- STEP arrived while the header was still letting go, and the rail dipped by 28 mV at code 2 and 216 mV at code 7. The STEP stage was slowed.
+- At fs_cold the footer let go before buffer_p was up, and VBLL passed its level by 232 mV. The footer now releases slowly and RELEASE comes later.
+- Devices of 0.42 x 20 um fail the kit's model check (negative PCLM) at ss and -40 C, which voided every bench with the step generator at ss_cold. Every long device is now 0.55 x 20 um.
+- A 60 um output device in buffer_n left 56.8 dB of loop gain at sf_hot, so it is 150 um. A 1 pF Miller capacitor then gave 35 to 40 deg at code 7, so it is 26 x 26 um with a 12 um nulling resistor.
+- At code 7 the pass-gate rail still passes its final level by 20.7 mV at ff_hot on entry, because buffer_n's gate node sits at its floor at code 0. A slow STEP edge (fs_cold then 20.9 mV) and a 1 pF filter on buffer_n's input (ff_hot 23.5 mV) were tried and taken out. The codes in use pass by 0.1 mV at most, and the case is listed as open.
+- The sequencer first reused the names of the tap-select inverters, and was renamed.
 
 ## Bitcell and column
 
@@ -29,6 +37,12 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - WE setup was 337 ps, because the CE and WE latch node drove three gates through a minimum PMOS stack and fell back when CLK rose. An inverter now buffers the storage node and the latch pull-ups are 0.64 um. CE falling setup had the same cause and fix.
 - WLEN to SAE was 0.94 ns, short of the planned 1.0 to 1.2 ns. The chain capacitor was widened from 1.2 to 1.5 um.
 - The control bench generated one instance name twice, read "11 -1" as 10 in a `compose`, and lost vectors made after an analysis. Each was fixed in the bench.
+- With the read switches gated by ACC the selected column glitched off, because A0Q settles after ACC, and reads failed. They are gated by XEN, which opens both columns for the access.
+- Gated by WLEN, the read switches reconnected after a write wordline had ended and shorted two columns through the sense nodes, a 58 uA draw after each write. XEN follows PCB on writes.
+- The read switches closed before SAE fell, until ACC was added to the SAE gate.
+- An internal node named xen was the same net as XEN, because SPICE ignores case. It was renamed.
+- The first replica row led the wordline by 370 ps at ss_cold, so the split fell to 80 to 117 mV and eight reads failed. A quarter-size replica row driver gives 227 mV there.
+- Reads still cost about 0.76 pC each with the replica timing, because the wordline needs about 300 ps to fall after the trip while a cell pulls its bitline at about 5 mV/ps. The supply row is missed (listed as open).
 
 ## Integration
 
@@ -38,3 +52,6 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The first `make codes` run timed out after 60 minutes. It ran nine 1.85 us margin ramps on the whole array with the default solver while four other runs shared the machine, and the pass-gate ramps at the higher codes took 7 to 11 minutes each. The codes bench now runs with KLU and may take 120 minutes, which suits a make target that CI does not run.
 - `make codes` reported a failed run after a complete one, because scripts/codes.py looked for the log under `codes/tt/` while signoff names the folder after the corner and the row's supply (`codes/tt_vdd_1.8/`). The path was corrected, and the script now fails only on a missing log or value, not on signoff's exit code alone.
 - With precharge off, the 1 mV/ns ramp still read the flip 7.0 mV (25 C) and 6.5 mV (-40 C) below a DC sweep of BL0 on the bitcell bench netlist at tt (864.9 against 871.9 mV), because the cell slows near its flip point and the ramp has moved on before the storage node crosses half VDD. Slower ramps closed the gap (0.1 mV/ns 1.6 mV, 0.05 mV/ns 1.0 mV, 0.025 mV/ns 0.6 mV low), and the tran step (1, 2 and 5 ns) moved the result by under 0.07 mV. A whole sweep at 0.025 mV/ns would take 35 us, so the benches now find each cell's flip with the coarse ramp and then sweep 15 mV above to 3 mV below it at 0.025 mV/ns.
+- LVS refused the first array schematic because it held ideal wire capacitors. Extraction now supplies them, and the generator writes none.
+- The screen bench's own array, named peat_array, was replaced by the drawn one as soon as the array got a layout, so the weak cells vanished. The bench now names its array, core and macro screen_array, screen_core and screen_macro, and gives its array the extracted wire capacitances.
+- After the entry sequencer went in, the tracking bench measured the test modes before they had stepped (VWL 1.796 V at code 2, tracking 35 and 37 mV at tt), because it waited 1 us. It now waits 7.5 us, and both cells' fine windows share one transient so that the wait is paid once a mode.
