@@ -328,21 +328,27 @@ SETTLE_WINDOW = 6.0
 TEST_PINS = ("TPG", "TPU", "TCODE2", "TCODE1", "TCODE0")
 NOMINAL_WORDS = ((6, 0x00, 0xFF), (25, 0xFF, 0x00))
 
-# Weak cells exist in this bench only. The DC source in series with the gate of the
+# Weak cells exist in this bench only. The source in series with the gate of the
 # pass gate on BL gives a normal write margin of 17.3 mV at 25 C and tt, against 37.5 mV
 # steps at code 2, and -14.6 mV with the pass-gate test on. The other side is nominal, so
 # writing a 1 always works and sets a known state before the weak 0 is written.
 # A normal-mode wordline pulse (about 2 ns) is far too short for a cell this close to
 # its flip point, so the weak cells are first written with TPG high at code 0, where
 # the wordline is held for the clock's high phase and the rails are those of normal mode.
+# The shift is lifted for read cycles. With it the cell reads a 0 at 5.4 uA instead of
+# 152 uA, and SAE, timed by the replica for nominal cells, finds about 13 mV on the sense
+# nodes, which the latch does not resolve reliably. The screen is for cells that read
+# well and write poorly, so the weak cells are weak in writes only.
 WEAK_SHIFT = 1.02       # V
+SHIFT_EDGE = 0.05       # us, ramp of the shift, in the clock's low phase
 WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 
 
-def weak_cell():
-    return [".subckt weak_cell BL BLB WL VDD VSS shift=0",
+def weak_cell(shift_wave):
+    points = " ".join(f"{time * 1e3:.0f}n {level:.2f}" for time, level in shift_wave)
+    return [".subckt weak_cell BL BLB WL VDD VSS",
             "XTRUE QB Q BL GATE VDD VSS peat_halfcell",
-            "VSHIFT WL GATE {shift}",
+            f"VSHIFT WL GATE PWL({points})",
             "XCOMP Q QB BLB WL VDD VSS peat_halfcell",
             ".ends weak_cell"]
 
@@ -360,7 +366,7 @@ def screen_array():
     for address, bit, _, _ in WEAK_CELLS.values():
         row, column = address >> 1, 2 * bit + (address & 1)
         cell = f"XCELL_{row}_{column} BL{column} BLB{column} WL{row} VDD VSS "
-        text = text.replace(cell + "peat_bitcell", cell + f"weak_cell shift={WEAK_SHIFT}")
+        text = text.replace(cell + "peat_bitcell", cell + "weak_cell")
     lines = text.splitlines()
     end = max(n for n, line in enumerate(lines) if line.startswith(".ends"))
     wires = ["* WIRES"]
@@ -422,12 +428,17 @@ def screen():
             waves[pin] += [(moment_us * 1e3, last), (moment_us * 1e3 + EDGE, level)]
 
     checks = []
+    shift_wave = [(0.0, WEAK_SHIFT)]
 
     def clock(accesses, first_edge, weak=None):
         for cycle, access in enumerate(accesses):
             edge = first_edge + cycle * TEST_PERIOD
             for name, level in levels(access, rng).items():
                 step(name, edge - TEST_PERIOD / 2, str(level))
+            shift = 0.0 if access.enable and not access.write else WEAK_SHIFT
+            if shift != shift_wave[-1][1]:
+                moment = edge - TEST_PERIOD / 4
+                shift_wave.extend([(moment, shift_wave[-1][1]), (moment + SHIFT_EDGE, shift)])
             step("CLK", edge, "1")
             step("CLK", edge + TEST_PERIOD / 2, "0")
             if access.enable and not access.write:
@@ -463,7 +474,7 @@ def screen():
     for name in ("peat_array", "peat_core", "peat_macro"):
         lines.remove(f".include ../cells/{name}.spice")
     lines.insert(2, ".include screen_codes.sp")
-    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(), *screen_array(), "", *screen_body(), ""]
+    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(shift_wave), *screen_array(), "", *screen_body(), ""]
     dut = [line.replace("peat_macro", "screen_macro") for line in macro(" ".join(TEST_PINS))]
     lines += [f"VDD VDD 0 {POWER_UP}", *dut, *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
     for pin in PIN_ORDER + list(TEST_PINS):
