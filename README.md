@@ -130,29 +130,113 @@ On the whole write path the tracking runs give cold losses of 38.7 mV (tt),
 36.0 mV (fs_cold), 40.2 mV (sf_hot) and 37.6 mV (ss_cold), all at 1.8 V, so
 the same codes serve every section.
 
-The codes come from `make codes` at tt (see the plot in the datasheet):
-k_PG = 2 and k_PU = 3. For the pull-up test codes 2 and 3 lie 8.2 and 8.1 mV
-from the cold margin, so the choice between them is close. At ss_cold the
-pull-up tracking error is 9.4 mV at code 3, and a run made before the codes
-were fixed gave 6.8 mV at code 2.
+The codes come from `make codes` at tt (see the plot in the datasheet), and
+each is chosen to serve both the nominal cell and a marginal one whose pass
+gate carries a 0.99 V series source, so that its normal margin at -40 C is
+8.9 mV. That is the cell the screen exists for. It flips with its bitline near
+0 V and draws a different current through the write path than the nominal
+cell, which flips near 0.87 V. Both codes are 2 (k_PG = 2, k_PU = 2). The
+pull-up code moved from 3 to 2 when the marginal cell was added and the margin
+sweeps were corrected (precharge off, the other bitline held at VDD), because
+code 3 leaves the marginal cell 5.1 mV below zero margin at 25 C against 8.9 mV
+above it at -40 C. The fine sweeps below left both codes where they were.
 
 ### Margin measurement
 
 The tracking and codes testbenches measure margins on the array itself, with
-its decoder, step generator, column multiplexers and write drivers. The low
-bitline is ramped down at 1 mV/ns in a transient from cells set by `.ic`, because
-a DC operating point of 256 latches lands on their metastable point. The pull-up
-margin is WM_N(25 C) - [V_low(k) - V_low(0)], with V_low taken while the other
-seven bits are written and the measured cell is held at its flip-point storage
-voltage, so that its bitline carries the current of a cell still deciding at
-both codes. The bench also prints V_low with the measured cell flipped, the way
-the first plan took it, for comparison.
+its decoder, step generator, column multiplexers and write drivers. Precharge
+is held off and the other bitline of the swept column is held at VDD by its
+write driver. The low bitline is ramped down in a transient from cells set by
+`.ic`, because a DC operating point of 256 latches lands on their metastable
+point. A cell near its flip point slows down, so a 1 mV/ns ramp reads about
+7 mV below a DC sweep. The benches therefore find each cell's flip with that
+coarse ramp and sweep again from 15 mV above to 3 mV below it at 0.025 mV/ns.
+On the bitcell bench netlist at tt the fine sweep reads 0.6 mV below the DC
+sweep (871.30 against 871.92 mV at 25 C). In a test mode the sweep starts
+7.5 us after the mode is entered, so that the step generator has stepped and
+settled.
+
+The pull-up margin is WM_N(25 C) - [V_low(k) - V_low(0)], with V_low taken
+while the other seven bits are written and the measured cell is held at its
+flip-point storage voltage, so that its bitline carries the current of a cell
+still deciding at both codes.
+
+### Read timing from the replica bitline
+
+A read ends on a replica of the bitline, not on a delay chain. The replica
+column beside column 0 holds 16 cells whose storage is tied so that they always
+pull RBL down. Four of them sit on RWL, which a seventeenth row driver in the
+decoder raises with the selected wordline on reads only. That driver is a
+quarter of a real row driver, so RWL leads the wordline a little (150 ps at tt,
+265 ps at ss_cold) and the trip comes early rather than late at the slow
+corners. RBL falls about four times faster than a data bitline, and a skewed
+inverter (DET) trips near 0.6 VDD.
+
+DET does three things. It opens the read switch of the selected column (both
+columns are already open from the start of the access through XEN, so the
+sense nodes follow the bitlines), it fires SAE once both read switches are
+open, and it pulls ROWEN low, which ends the read wordline inside every row
+driver. The stop path is two gates long and does not go back through WLEN and
+the predecoder. Writes keep their delay chain, because a write must last until
+the cell has flipped.
+
+The split at SAE is 379 mV at tt, 227 mV at ss_cold and 314 mV at fs_cold, and
+179 mV in the worst of ten mismatch samples at fs_cold (access bench). The
+bitline still swings further after SAE, because a cell pulls its bitline at
+about 5 mV/ps at tt and the wordline needs about 300 ps to fall after DET.
+
+### Test-mode entry
+
+A test mode is entered at code 0 with its buffer on and the header or footer
+still holding the rail. Two slow stages, each three 0.55/20 um PMOS charging a
+10 x 10 um gate capacitor, release the header or footer about 2 us after TPG or
+TPU rises, once the buffer is up at -40 C, and move the tap multiplexer from
+code 0 to the code about 2.2 us later. The loop then follows a step of
+k VDD/96 from a rail it already holds. Everything resets at once when the mode
+ends. The tester must wait 7 us after raising TPG or TPU before the first
+write, which covers the settling at every corner at code 7.
 
 ### Screen timing
 
 In the test modes the wordline stays up for the whole high phase. The screen
-testbench raises TPG, then TPU, at the fixed codes, waits for the rail to settle
-and then clocks writes and reads at a 4 us test period.
+testbench writes two weak cells (one for each mode, made by a series source on
+one pass gate, normal margin 17.3 mV at tt) at code 0 and then in their own
+test mode, where they must fail, and checks every other bit written in both
+directions. It clocks writes and reads at a 4 us test period.
+
+### The drawn array
+
+`layout/peat_array.tcl` draws the array in Magic from the kit's device
+generators (`make layout`, into `build/layout`). The bitcell is drawn once and
+tiled with mirroring, so neighbours share bitline and supply contacts. The
+precharge row sits on top, the replica column beside column 0, and tap rows
+tie the wells and substrate. Every port is labelled on metal in the top cell.
+The array configuration (`signoff run signoff/array.toml`) runs the kit's
+KLayout DRC deck and Magic's full rules (0 errors in both), netgen LVS against
+`cells/peat_array.spice` (1683 devices and 53 ports match) and a
+capacitance-only extraction. Every bench of the macro that holds the array
+simulates that extracted netlist.
+
+| Item | Size | Area |
+|---|---|---|
+| Bitcell | 5.1 x 3.0 um | 15.3 um2 |
+| 16 x 16 cells | 81.6 x 48.0 um | 3,917 um2 |
+| Array with taps, replica column and precharge row | 89.73 x 53.82 um | 4,829 um2 |
+
+| Net | Extracted wire | Schematic estimate before |
+|---|---|---|
+| Bitline, each | 10.8 fF | 13.4 fF |
+| Wordline, each | 21.1 fF (5.4 fF of it to the bitlines) | 16.0 fF |
+| RBL | 10.8 fF | 13.4 fF |
+| RWL | 7.9 fF | 1.0 fF |
+
+With the cells' junctions the array_bitline bench gives 15.45 fF a bitline at
+tt (15.82 fF at ss_cold), where the schematic with its estimate gave 19.09 fF.
+The bit slice is 10.2 um, and the control wires in `peat_core` are entered over
+a 10 um slice. The planted layout fault drops the RWL via of one replica cell,
+and LVS catches it.
+
+![Array layout](doc/plots/array_layout.png)
 
 ## Documents
 
