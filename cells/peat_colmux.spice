@@ -2,10 +2,11 @@
 
 * READ SWITCHES
 * PMOS pass the precharged level and the small split without a threshold drop.
-XRD0 BL0 RDB0 SL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDB0 BLB0 RDB0 SLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRD1 BL1 RDB1 SL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDB1 BLB1 RDB1 SLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Kept narrow because RDB0 and RDB1 swing every cycle with 16 of these gates.
+XRD0 BL0 RDB0 SL VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XRDB0 BLB0 RDB0 SLB VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XRD1 BL1 RDB1 SL VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XRDB1 BLB1 RDB1 SLB VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * WRITE SWITCHES
 * Wide so that a flipped cell's current on a raised VBLL drops little across the switch.
