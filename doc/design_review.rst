@@ -163,6 +163,26 @@ the bench and corner, and the figures it gave are in the README.
      - Severity
      - Fix taken
      - Covered by
+   * - 18
+     - With the bit slice at 10 um and the 92 um PCB wire entered, supply at
+       tt was 102.9 uA against 100. SAE fired 0.72 ns after the wordline was
+       half up and the wordline stayed up 0.83 ns after SAE, so every read
+       discharged all 16 bitlines to near 0 V.
+     - serious
+     - Reads end on a replica bitline: a quarter-size replica row driver
+       raises RWL with the wordline on reads, four replica cells pull RBL, and
+       a skewed inverter (DET) on RBL opens the selected read switch, fires SAE
+       and pulls ROWEN low, which ends the read wordline inside every row
+       driver. Every control wire, PCB included, is entered over the 10 um
+       slice. The read switches (0.6 um), their drivers (1 um) and the output
+       latch's enables (1 um) were narrowed. The supply row is still missed
+       at 101.8 uA (tt, extracted array): the replica trips when the bitlines
+       are 0.25 V down, but the wordline needs about 400 ps more to fall while
+       a bitline falls at 5.5 mV/ps, so every read bitline still goes near
+       0 V. A faster stop (wider row gates, a pull-down on each wordline) was
+       tried and saved under 1 uA. The item stays open.
+     - supply bench at tt (row supply, open), access at every corner and
+       access_mismatch at tt and fs_cold (split at SAE printed).
    * - 19
      - Standby at ff_hot was 16.6 uA against the 2 uA stretch row, nearly all
        in minimum-length PMOS that are off with the full supply across them.
@@ -254,6 +274,18 @@ the bench and corner, and the figures it gave are in the README.
      - The rail parts are their own subcircuit, peat_stepgen_rails, and the
        loop bench instantiates it, with row 0's cells and wire on VWL.
      - loop bench at every corner.
+   * - 27
+     - CI needed 267 CPU-minutes, and on a shared machine the pattern and
+       tracking runs passed their time limits.
+     - serious
+     - The access and pattern benches take their step from the sources'
+       breakpoints (bypass, trtol = 1, TMAX 0.5 ns for access, ended after
+       the last capture), the step bench alters its pin sources instead of
+       resetting, and the tracking bench sweeps both fine windows in one
+       transient. With the extracted array in every bench that holds it, CI
+       on a fresh clone took 199.7 CPU-minutes and 35.0 minutes here, still
+       over the 180 CPU-minute budget. That item stays open.
+     - CI's CPU table in the closing note of the issue.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline
        near 0.87 V. A cell near zero margin at -40 C flips near 0 V and draws

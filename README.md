@@ -37,41 +37,63 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 
 ## Results
 
-All figures are from the schematic with estimated junction areas and wire
-loads; the array is not drawn yet. Each names the `signoff sim` run that made
-it (bench and corner, `--samples 0` unless samples are given). CI runs every
-row at its corners with `signoff run signoff/peat.toml`, and its log holds the
-figures of the landing.
+The figures below are from the CI run of 22 December 2026 on a fresh clone of
+this tree (`bash .ci/run`, which calls `make test`). Every bench that holds the
+array simulated the extracted array (the drawn layout with its wire
+capacitance), and the periphery is the schematic. The right-hand column gives
+the figure of the first cut, on the schematic array with estimated wire loads,
+from the README of the landing before this one. The periphery changed between
+the two (replica read timing, periphery PMOS at L = 0.18 um, entry sequencer),
+so the columns differ by more than the layout.
 
-| Row | Limit | Result | Run |
+| Row | Limit | Extracted array, worst corner | First cut, schematic |
 |---|---|---|---|
-| Pattern bit errors, typical | 0 | 0 | pattern, tt (158 cycles, 19 min, 2.3 GB) |
-| Pattern bit errors, every corner | 0 | 0 at all five corners | pattern, in `signoff run` |
-| Clock to valid DOUT | at most 6 ns | 2.41 ns worst (ss_cold), 1.72 ns at tt | access, all five corners |
-| Read errors, access bench | 0 | 0 at all five corners | access |
-| Read SNM | at least 120 mV | 226.6 mV worst (sf_hot) | read_snm, all corners |
-| Read SNM, mean - 3 sigma | at least 60 mV | 148.5 mV (sf_hot), 288.7 mV (tt) | read_snm, 30 samples |
-| Step error, every code and buffer | at most 8 mV | 0.18 mV worst (ss_cold) | step, all corners, 25 C, 1.8 V |
-| Step error, mean + 3 sigma | at most 8 mV | 4.08 mV | step, tt, 20 samples |
-| Phase margin, pass-gate buffer | at least 45 deg | 87.3 deg worst (sf_hot) | loop, all corners |
-| Phase margin, pull-up buffer | at least 45 deg | 58.1 deg worst (fs_cold) | loop, all corners |
-| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 64.3 dB pass-gate (ff_hot), 62.5 dB pull-up (sf_hot) | loop, all corners |
-| Supply current, 50 MHz | at most 100 uA | 98.25 uA | supply, tt, in `signoff run` |
-| Standby leakage (stretch) | at most 2 uA | 16.6 uA, not met | standby, ff_hot |
-| Screen errors, both modes | 0 | 0 | screen, tt |
-| Test rail error before the wordline falls | at most 2 mV | 0.07 mV | screen, tt, k_PG = 2, k_PU = 3, in `signoff run` |
-| Tracking, pass-gate test | within 40 mV | 2.5 mV (fs_cold), 10.6 mV (sf_hot) | tracking, 1.8 V, k_PG = 2 |
-| Tracking, pull-up test | within 40 mV | 9.4 mV (ss_cold) | tracking, 1.8 V, k_PU = 3, in `signoff run` |
-| Yield model agreement, overscreen | 15 mV, 2 % | not built | |
-| March C- controller, bench, flow | | not built | |
+| Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) | 0 |
+| Clock to valid DOUT | at most 6 ns | 3.28 ns (ss_cold), 2.01 ns at tt | 2.41 ns (ss_cold) |
+| Read errors, access bench and 20 mismatch samples | 0 | 0 | 0 |
+| Split at SAE, access bench | at least 100 mV (plan) | 410 mV (ss_cold), 405 mV worst sample (tt and fs_cold) | not printed |
+| Read SNM | at least 120 mV | 226.6 mV (sf_hot) | 226.6 mV |
+| Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) | 148.5 mV |
+| Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) | 0.18 mV |
+| Step error, mean + 3 sigma, 20 samples | at most 8 mV | 4.48 mV (tt) | 4.08 mV |
+| Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) | 87.3 deg, without the rail load |
+| Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) | 58.1 deg, without the rail load |
+| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) | 62.5 dB |
+| Supply current, 50 MHz | at most 100 uA | 101.8 uA (tt), missed | 98.25 uA, wires underestimated |
+| Standby leakage (stretch) | at most 2 uA | 1.10 uA (ff_hot) | 16.6 uA |
+| Screen errors, both modes, weak cells caught | 0, 2 | 0, 2 (tt) | 0, no weak cells |
+| Test rail against its nominal level | at most 2 mV | 0.11 mV (tt) | 0.07 mV, against itself |
+| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 10.6 mV (sf_hot) |
+| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.14 mV (ss_cold) | 9.4 mV at k_PU = 3 |
+| Yield model agreement, overscreen | 15 mV, 2 % | not built | not built |
+| March C- controller, bench, flow | | not built | not built |
 
-An earlier supply run without KLU gave 97.96 uA, split into array and precharge
-38.3 uA, control and flip-flops 36.3 uA, write drivers 10.8 uA, sense and
-output 5.6 uA, decoder 3.7 uA and the step generator with the wordline rail
-3.3 uA. The margin to the limit is small, and the control is over its planned
-30 uA. Standby leakage at
-ff_hot is mostly in the periphery (control 5.6 uA, step generator 4.1 uA, sense
-3.5 uA, decoder 1.8 uA, write drivers 1.6 uA), and the array leaks 0.09 uA.
+The supply row is missed by 1.8 uA. The groups at tt are control 46.2 uA, array
+and precharge 31.5 uA, write drivers 10.6 uA, wordline rail and step generator
+4.6 uA, sense and output 4.4 uA, and decoder 4.4 uA. The control's largest
+loads are the PCB driver (8.8 uA), the two read-switch lines (3.8 uA each),
+SAE (3.3 uA) and ROWEN (2.8 uA). Reads still take every bitline of the row to
+near 0 V, because the wordline needs about 400 ps to fall after the replica
+trips while a bitline falls at about 5.5 mV/ps, so the replica timing saved
+little charge. Standby leakage at ff_hot is 1.10 uA: control 0.34 uA, sense
+0.24 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
+decoder 0.09 uA.
+
+On entering a test mode the rail passes its final level by 0.001 mV
+(pass-gate) and 0.03 mV (pull-up) and settles to 2 mV in 4.58 and 4.70 us at
+tt (screen bench). At code 7 the pass-gate rail passes its level by 20.7 mV at
+ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
+
+The tracking bench was also run with 20 mismatch samples at tt outside CI
+(`signoff sim signoff/peat.toml tracking --corner tt --samples 20`), and 14
+samples finished before the run was stopped. Across them track_pg is
+6.66 +- 0.96 mV (largest 8.32 mV), set by the marginal cell, and track_pu is
+9.13 +- 5.90 mV (largest 24.49 mV), set by the nominal cell. With mismatch the
+nominal cell's cold loss ranges from 6.8 to 37.5 mV, while the marginal cell's
+stays at 38.7 +- 0.4 mV.
+
+The crossings of the specification's ranges that the locked corners leave out
+are in `doc/crossings.md` (`make crossings`).
 
 ## Commands
 
@@ -86,15 +108,22 @@ list of open items:
     make test
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
-judges every row of the specification), `ngspice` 45, `python3` with pytest,
+judges every row of the specification), `ngspice` 45, Magic, `python3` with pytest,
 and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints one verdict as its
 last line, and only SIGNOFF PASS is signed off. While rows are still open,
 the expected verdict is SIGNOFF OPEN, and `signoff/pending` lists each open
 row with its measured value and reason.
 
-Other targets: `make codes` reruns the typical-corner sweeps and rewrites
-`benches/screen_codes.sp` (not run in CI), and `make netlists` regenerates the
-array, the macro body and the generated testbenches.
+`make test` builds the array layout first (`make layout`, which needs Magic
+and the kit's Magic setup), runs the array configuration
+(`signoff run signoff/array.toml`: DRC, LVS, extraction, the bitline
+capacitance row and the planted layout fault) and then the macro's.
+
+Other targets, none of them run in CI: `make codes` reruns the typical-corner
+sweeps and rewrites `benches/screen_codes.sp`, `make crossings` runs each
+block's shortest bench at the crossings and writes `doc/crossings.md`,
+`make layout_plot` draws `doc/plots/array_layout.png`, and `make netlists`
+regenerates the array, the macro body and the generated testbenches.
 
 ## Design notes
 

@@ -1,9 +1,10 @@
 # PEAT datasheet
 
 PEAT is a synchronous single-port SRAM of 32 words by 8 bits with a
-pseudo-low-temperature write screen. Every figure below comes from the
-transistor-level schematic with estimated junction areas and wire loads. The
-array is not drawn yet, so no figure is from an extracted layout.
+pseudo-low-temperature write screen. The array is drawn, and every figure of
+a testbench that holds the array comes from its extracted netlist (wire
+capacitance only). The periphery is the transistor-level schematic with
+estimated junction areas and wire loads.
 
 ## Ports
 
@@ -53,12 +54,14 @@ The control testbench measured the setup and hold of each input by bisection
 At the rising edge the input flip-flops take CE, WE and the address. The DIN
 flip-flops are clocked only on writes, through a clock gate whose latch is
 transparent while CLK is low, so DIN is taken one gate delay after CLK. The
-precharge then ends and the selected wordline rises. On a read, SAE fires from
-a delay chain, the read switches open, the latch sense amplifier resolves and
-the output latch follows it while SAE is high. The wordline ends shortly after
-SAE. On a write, the write driver pulls the zero-side bitline of the selected
-column to VBLL, and a second delay ends the wordline. Precharge returns after
-the wordline falls.
+precharge then ends, the selected wordline rises, and both read switches of
+each bit open. On a read a replica row raises RWL with the wordline, and four
+replica cells pull the replica bitline down. When it trips a skewed inverter,
+the selected column's read switch stays open, SAE fires, the read wordline
+ends in its row driver, and the output latch follows the sense amplifier while
+SAE is high. On a write, the write driver pulls the zero-side bitline of the
+selected column to VBLL, and a delay chain ends the wordline. Precharge returns
+after the wordline falls.
 
 ## Test modes
 
@@ -68,47 +71,56 @@ the wordline falls.
 | 1 | x | Pass-gate test | VDD (1 - k/96) from buffer_n | VSS through the footer |
 | 0 | 1 | Pull-up test | VDD through the header | k VDD/96 from buffer_p |
 
-The test pins must be set before clocking starts and held. At code 0 the header
-or footer stays on. In either test mode the wordline stays high for the whole
+The test pins must be set before clocking starts and held. A mode is entered
+at code 0 with the header or footer still on. About 2 us after TPG or TPU rises
+the header or footer lets go, and about 2.2 us later the rail steps to its code.
+The first test write must come at least 7 us after TPG or TPU rises, which
+covers the settling to 2 mV at code 7 at every corner (6.5 us at sf_hot). At
+code 0 the header or footer stays on. In either test mode the wordline stays high for the whole
 high phase of CLK, so that a write is judged as the DC margin judges it. The
 screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
 
 | Code | Value | Chosen by |
 |---|---|---|
 | k_PG | 2 | `make codes` at tt, 1.8 V |
-| k_PU | 3 | `make codes` at tt, 1.8 V |
+| k_PU | 2 | `make codes` at tt, 1.8 V |
 
 ## Measured figures
 
-All figures are from the schematic with estimated junction areas and wire
-loads. Each row names the `signoff sim signoff/peat.toml` bench and corners
-that made it (`--samples 0` unless samples are given).
+The figures come from the CI run of 22 December 2026 on a fresh clone
+(`signoff run signoff/peat.toml`), with the extracted array in every
+testbench that holds it, unless another run is named.
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
-| Clock to valid DOUT | ss_cold (worst) | 2.41 ns | access, five corners |
-| Clock to valid DOUT | tt | 1.72 ns | access, tt |
+| Clock to valid DOUT | ss_cold (worst) | 3.28 ns | access, five corners |
+| Clock to valid DOUT | tt | 2.01 ns | access, tt |
+| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 410 mV, 405 mV | access |
 | Pattern bit errors | every corner | 0 | pattern, five corners |
-| Supply current, alternating write and read at 50 MHz | tt | 98.25 uA | supply, tt |
-| Standby current, clock stopped | ff_hot | 16.6 uA | standby, ff_hot |
+| Supply current, alternating write and read at 50 MHz | tt | 101.8 uA (limit 100, missed) | supply, tt |
+| Standby current, clock stopped | ff_hot | 1.10 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
-| Step error, every code and both buffers | 25 C, 1.8 V, worst section ss | 0.18 mV | step, five corners |
-| Step error, mean + 3 sigma | tt, 20 samples | 4.08 mV | step |
-| Phase margin, pass-gate and pull-up buffers | worst corner | 87.3 and 58.1 deg | loop, five corners |
-| DC loop gain, pass-gate and pull-up buffers | worst corner | 64.3 and 62.5 dB | loop, five corners |
-| Test rail settling after TPG or TPU rises | tt, fixed codes | 0.65 us | screen, tt |
-| Test rail error before the wordline falls | tt, 4 us test clock | 0.07 mV | screen, tt |
-| Step generator current, normal mode | tt | 0.008 uA | step, tt |
-| Step generator current, pass-gate and pull-up tests | tt | 76 and 842 uA | step, tt |
+| Step error, every code and both buffers | 25 C, 1.8 V, worst section fs | 0.23 mV | step, five corners |
+| Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
+| Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
+| DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
+| Test rail overshoot on entry, codes in use | tt | 0.001 and 0.03 mV | screen, tt |
+| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.58 and 4.70 us | screen, tt |
+| Test rail settling to 2 mV, code 7 | sf_hot (slowest) | 6.5 us | hand runs on the step bench loads |
+| Test rail against its nominal level before the wordline falls | tt, 4 us test clock | 0.11 mV | screen, tt |
+| Step generator current, normal mode | tt | 0.0003 uA | step, tt (hand run) |
+| Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt (hand run) |
 
 ## Plots
 
 ![Write margin against test code](plots/screen_codes.png)
 
 The margins at every code come from the codes testbench at tt and 1.8 V
-(`make codes`, which also draws this plot with `scripts/plot_codes.py`). The
-dashed line is the normal margin at -40 C. The pass-gate margin falls by about
-16.7 mV a code and the pull-up margin by about 16.2 mV a code, so the nearest
-codes are k_PG = 2 (5.4 mV above the cold margin) and k_PU = 3 (8.1 mV below
-it, against 8.2 mV above it at code 2).
+(`make codes`, which also draws this plot with `scripts/plot_codes.py`), for the
+nominal cell and for a marginal cell whose normal margin at -40 C is 8.9 mV.
+The dashed lines are the normal margins at -40 C. The pass-gate margin falls by
+about 17 mV a code and the pull-up margin by about 16 mV a code. At code 2 the
+pass-gate margins lie 3.2 mV (nominal) and 6.6 mV (marginal) above the cold
+margins, and the pull-up margins 6.8 and 3.8 mV above them, so k_PG = 2 and
+k_PU = 2.
