@@ -70,7 +70,8 @@ def main():
              "Each block's shortest testbench is run on the schematic at the crossings of the specification's",
              "ranges that the locked corners leave out. The rows are the locked rows that these benches feed and",
              "the block rows of the crossings configuration. This file is written by scripts/crossings.py",
-             f"(`make crossings`), run of {datetime.date.today().isoformat()}.", "",
+             f"(`make crossings`), run of {datetime.date.today().isoformat()}. The step row is locked at 1.8 V and",
+             "25 C, so at ff_hot_low and ff_cold_high the step bench runs at ff, 1.8 V and 25 C.", "",
              "| Crossing | Conditions |", "|---|---|"]
     lines += [f"| {name} | {words} |" for name, words in CROSSINGS.items()]
     lines += ["", "| Bench | Block | Crossing | Rows | Figures |", "|---|---|---|---|---|"]
