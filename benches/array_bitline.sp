@@ -49,7 +49,7 @@ VBL15 BL15 0 {vdd}
 VBLB15 BLB15 0 {vdd}
 
 * WORDLINES, ALL OFF
-VWL0 WL0 0 0
+VWL0 WL0 0 DC 0 AC 0
 VWL1 WL1 0 0
 VWL2 WL2 0 0
 VWL3 WL3 0 0
@@ -78,6 +78,22 @@ XARRAY BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 run
 let c_bl_ff = -imag(i(vbl0)) / (2 * pi * 1e6) * 1e15
 print c_bl_ff
+* WORDLINE
+* WL0 at mid-supply with every bitline at VDD: its wire, the coupling to the
+* bitlines and the 32 pass gates, half of them on, as a block bench without the
+* cells must load the row driver.
+op
+let supply = v(vdd)
+set vsup = $&supply
+let level = v(vdd) / 2
+set half = $&level
+alter @vbl0[acmag] = 0
+alter vbl0 dc = $vsup
+alter vwl0 dc = $half
+alter @vwl0[acmag] = 1
+ac lin 1 1meg 1meg
+let c_wl_ff = -imag(i(vwl0)) / (2 * pi * 1e6) * 1e15
+print c_wl_ff
 .endc
 
 .end

@@ -13,7 +13,7 @@ VVWL VWL 0 {vdd}
 VSEL SELB 0 0
 XDRVP WL SELB VWL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDRVN WL SELB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWL WL 0 20f ; wordline wire of 16 cells
+CWL WL 0 30.9f ; extracted wordline of the drawn array with its 16 cells, 31.6 fF at tt, less this cell
 
 * CELL UNDER TEST
 * The cell starts with a 1 (Q high), and BL is swept down until it flips.

@@ -8,13 +8,14 @@ VDD VDD 0 {vdd}
 * CONTROL SOURCES
 * Accesses at 5 ns (write 0, row 0, column 0), 25 ns (write 1, row 1, column 1),
 * 45 ns (read row 0, column 0) and 65 ns (read row 1, column 1), 20 ns period.
+* The read switches stay open except on the read column, from the access start to DET.
 VCLK CLK_IN 0 PWL(0n 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0 85n 0 85.1n {vdd} 95n {vdd} 95.1n 0)
 VPCB PCB_IN 0 PWL(0n 0 5.1n 0 5.2n {vdd} 15n {vdd} 15.1n 0 25.1n 0 25.2n {vdd} 35n {vdd} 35.1n 0 45.1n 0 45.2n {vdd} 55n {vdd} 55.1n 0 65.1n 0 65.2n {vdd} 75n {vdd} 75.1n 0)
 VSEL0 SELB0_IN 0 PWL(0n {vdd} 5.3n {vdd} 5.4n 0 7.3n 0 7.4n {vdd} 45.3n {vdd} 45.4n 0 45.95n 0 46.05n {vdd})
 VSEL1 SELB1_IN 0 PWL(0n {vdd} 25.3n {vdd} 25.4n 0 27.3n 0 27.4n {vdd} 65.3n {vdd} 65.4n 0 65.95n 0 66.05n {vdd})
 VSAE SAE_IN 0 PWL(0n 0 45.65n 0 45.75n {vdd} 49n {vdd} 49.1n 0 65.65n 0 65.75n {vdd} 69n {vdd} 69.1n 0)
-VRDB0 RDB0_IN 0 PWL(0n 0 5.1n 0 5.2n {vdd} 15n {vdd} 15.1n 0 25.1n 0 25.2n {vdd} 35n {vdd} 35.1n 0 45.65n 0 45.75n {vdd} 55n {vdd} 55.1n 0 65.1n 0 65.2n {vdd} 75n {vdd} 75.1n 0)
-VRDB1 RDB1_IN 0 PWL(0n 0 5.1n 0 5.2n {vdd} 15n {vdd} 15.1n 0 25.1n 0 25.2n {vdd} 35n {vdd} 35.1n 0 45.1n 0 45.2n {vdd} 55n {vdd} 55.1n 0 65.65n 0 65.75n {vdd} 75n {vdd} 75.1n 0)
+VRDB0 RDB0_IN 0 PWL(0n {vdd} 45.1n {vdd} 45.2n 0 45.65n 0 45.75n {vdd})
+VRDB1 RDB1_IN 0 PWL(0n {vdd} 65.1n {vdd} 65.2n 0 65.65n 0 65.75n {vdd})
 VWR0 WR0_IN 0 PWL(0n 0 5.3n 0 5.4n {vdd} 7.3n {vdd} 7.4n 0)
 VWR1 WR1_IN 0 PWL(0n 0 25.3n 0 25.4n {vdd} 27.3n {vdd} 27.4n 0)
 VWDEN WDEN_IN 0 PWL(0n 0 5.3n 0 5.4n {vdd} 7.3n {vdd} 7.4n 0 25.3n 0 25.4n {vdd} 27.3n {vdd} 27.4n 0)
@@ -50,9 +51,10 @@ XWLP0 WL0 SELB0 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.
 XWLN0 WL0 SELB0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWLP1 WL1 SELB1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWLN1 WL1 SELB1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire of 16 cells and the gates of the 14 cells of the other columns
-CWL0 WL0 0 33f
-CWL1 WL1 0 33f
+* Extracted wordline of the drawn array, 31.6 fF at mid-supply with its 16 cells
+* (array bench, tt), less the two cells of this column pair
+CWL0 WL0 0 30.3f
+CWL1 WL1 0 30.3f
 
 * CELLS
 * Rows 0 and 1 are accessed, rows 2 to 15 stay off and load the bitlines.
@@ -128,10 +130,12 @@ XCELL_15_1 BL1 BLB1 0 VDD 0 peat_bitcell
 .ic v(xsense.holdb)=0 v(xsense.hold)={vdd}
 
 * BITLINE WIRES
-CBL0 BL0 0 13.4f
-CBLB0 BLB0 0 13.4f
-CBL1 BL1 0 13.4f
-CBLB1 BLB1 0 13.4f
+* Extracted wire of one bitline of the drawn array (peat_array, tt); the cells and
+* the precharge devices here carry their own junctions.
+CBL0 BL0 0 10.8f
+CBLB0 BLB0 0 10.8f
+CBL1 BL1 0 10.8f
+CBLB1 BLB1 0 10.8f
 
 * PRECHARGE
 XPRE0 BL0 BLB0 PCB VDD peat_precharge
@@ -139,7 +143,7 @@ XPRE1 BL1 BLB1 PCB VDD peat_precharge
 
 * COLUMN MUX, SENSE AND WRITE PATH
 XMUX BL0 BLB0 BL1 BLB1 SL SLB W WB RDB0 RDB1 WR0 WR1 VDD 0 peat_colmux
-XSENSE SL SLB SAE DOUT VDD 0 peat_sense
+XSENSE SL SLB SAE PCB DOUT VDD 0 peat_sense
 XWRITE DIN WDEN W WB VBLL VDD 0 peat_write_driver
 CW W 0 5f
 CWB WB 0 5f

@@ -60,24 +60,24 @@ XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 TPG TPU RA
 XDEC RA4 RA3 RA2 RA1 WLEN RD ROWEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VWL VDDD 0 peat_decoder
 
 * LOADS
-* Wordlines 40 fF, PCB 16 precharge gates plus wire to 150 fF, SAE 8 sense tails,
+* Wordlines 31.6 fF (extracted wire and pass gates of the drawn array, tt), PCB 16 precharge gates plus wire to 150 fF, SAE 8 sense tails,
 * WDEN 8 drivers, RDB and WR 8 switches each, data lines 3 fF.
-CWL0 WL0 0 40f
-CWL1 WL1 0 40f
-CWL2 WL2 0 40f
-CWL3 WL3 0 40f
-CWL4 WL4 0 40f
-CWL5 WL5 0 40f
-CWL6 WL6 0 40f
-CWL7 WL7 0 40f
-CWL8 WL8 0 40f
-CWL9 WL9 0 40f
-CWL10 WL10 0 40f
-CWL11 WL11 0 40f
-CWL12 WL12 0 40f
-CWL13 WL13 0 40f
-CWL14 WL14 0 40f
-CWL15 WL15 0 40f
+CWL0 WL0 0 31.6f
+CWL1 WL1 0 31.6f
+CWL2 WL2 0 31.6f
+CWL3 WL3 0 31.6f
+CWL4 WL4 0 31.6f
+CWL5 WL5 0 31.6f
+CWL6 WL6 0 31.6f
+CWL7 WL7 0 31.6f
+CWL8 WL8 0 31.6f
+CWL9 WL9 0 31.6f
+CWL10 WL10 0 31.6f
+CWL11 WL11 0 31.6f
+CWL12 WL12 0 31.6f
+CWL13 WL13 0 31.6f
+CWL14 WL14 0 31.6f
+CWL15 WL15 0 31.6f
 XPC0 VREF PCB VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC1 VREF PCB VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC2 VREF PCB VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -61,24 +61,25 @@ VDIN7 DIN7_S 0 pwl(0 {v0DIN7} {tDIN7-0.05n} {v0DIN7} {tDIN7+0.05n} {v1DIN7})
 XBDIN7 DIN7_S 0 0 VBUF VBUF DIN7 sky130_fd_sc_hd__buf_2
 
 * BLOCKS AND LOADS
+* Wordlines 31.6 fF: extracted wire and pass gates of the drawn array (array bench, tt).
 XCTL CLK CE WE A4 A3 A2 A1 A0 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 0 0 RA4 RA3 RA2 RA1 PCB WLEN RD ROWEN RBL SAE WDEN RDB0 RDB1 WR0 WR1 D7 D6 D5 D4 D3 D2 D1 D0 VDDC 0 peat_control
 XDEC RA4 RA3 RA2 RA1 WLEN RD ROWEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VWL VDDD 0 peat_decoder
-CWL0 WL0 0 40f
-CWL1 WL1 0 40f
-CWL2 WL2 0 40f
-CWL3 WL3 0 40f
-CWL4 WL4 0 40f
-CWL5 WL5 0 40f
-CWL6 WL6 0 40f
-CWL7 WL7 0 40f
-CWL8 WL8 0 40f
-CWL9 WL9 0 40f
-CWL10 WL10 0 40f
-CWL11 WL11 0 40f
-CWL12 WL12 0 40f
-CWL13 WL13 0 40f
-CWL14 WL14 0 40f
-CWL15 WL15 0 40f
+CWL0 WL0 0 31.6f
+CWL1 WL1 0 31.6f
+CWL2 WL2 0 31.6f
+CWL3 WL3 0 31.6f
+CWL4 WL4 0 31.6f
+CWL5 WL5 0 31.6f
+CWL6 WL6 0 31.6f
+CWL7 WL7 0 31.6f
+CWL8 WL8 0 31.6f
+CWL9 WL9 0 31.6f
+CWL10 WL10 0 31.6f
+CWL11 WL11 0 31.6f
+CWL12 WL12 0 31.6f
+CWL13 WL13 0 31.6f
+CWL14 WL14 0 31.6f
+CWL15 WL15 0 31.6f
 CPCB PCB 0 150f
 CSAE SAE 0 30f
 CWDEN WDEN 0 30f

@@ -94,6 +94,11 @@ xcell7 BL7A BLB7A WL0 VDD 0 peat_bitcell
 xprecharge7a BL7A BLB7A VDD VDD peat_precharge
 xprecharge7b BL7B BLB7B 0 VDD peat_precharge
 
+* Each code's operating point starts cold. Plain Newton fails there with the loop
+* closed, and source stepping reaches it in about two thirds of the time that gmin
+* stepping takes, with the same levels to 1 uV (tt, sample 1).
+.option gminsteps=0
+
 .control
 set num_threads=1
 set worst = 0

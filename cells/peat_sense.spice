@@ -1,4 +1,4 @@
-.subckt peat_sense SL SLB SAE DOUT VDD VSS
+.subckt peat_sense SL SLB SAE PCB DOUT VDD VSS
 
 * LATCH
 * Long channels hold the pair offset near 9 mV (1 sigma, kit matching coefficient) against a 100 mV split.
@@ -6,7 +6,14 @@ XLN SL SLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps
 XLNB SLB SL TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLPB SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* SENSE NODE PRECHARGE
+* The read switches are open between reads, so the pair is held at VDD here with
+* the bitlines, and meets them at VDD when its switch closes. PCB lets go before
+* that and is back after SAE has fallen, so the cell never fights this pull-up.
+XPSL SL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; restores a sense node in about 1 ns
+XPSLB SLB PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE NODE INVERTERS
 * Equal loads on SL and SLB to avoid adding offset
@@ -20,9 +27,9 @@ XBPB FALL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 * while both nodes are still high. The cross-coupled pair is weak and holds DOUT while
 * SAE is low. HOLDB is the inverse of DOUT.
 XSN HOLDB FALL SN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSNE SN SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNE SN SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XRN HOLD FALLB RN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRNE RN SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNE RN SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XKN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a third of the set stack
 XKNB HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

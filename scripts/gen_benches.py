@@ -323,7 +323,10 @@ def standby():
 
 
 # SCREEN, us
-TEST_PERIOD = 4.0
+# Test clock period. The wordline stays up for the high phase, and the rail is back
+# within 0.15 mV of its level 50 ns before the wordline falls at 2 us, as it was at
+# 4 us (screen bench, tt), so the shorter test clock is taken.
+TEST_PERIOD = 2.0
 SETTLE_WINDOW = 6.0
 TEST_PINS = ("TPG", "TPU", "TCODE2", "TCODE1", "TCODE0")
 NOMINAL_WORDS = ((6, 0x00, 0xFF), (25, 0xFF, 0x00))
@@ -538,6 +541,7 @@ RAMP_RATE = 1.0         # mV/ns, coarse ramp that finds the flip window
 FINE_RATE = 0.025       # mV/ns, within 0.7 mV of a DC sweep on the bitcell
 FINE_ABOVE = 0.015      # V, window above the coarse flip level
 FINE_BELOW = 0.003      # V
+SWEEP_STEP = "5n"       # largest time step of the sweeps
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
 # The step generator holds code 0 and its header or footer for about 4 us after the
 # mode is entered, then steps to the code, and settles to 2 mV by 6.5 us at the slow corners.
@@ -583,10 +587,12 @@ def margin_sweep(tag, start, hold_levels=False):
     stepping at every point, about a hundred times the cost. A cell near its flip
     point slows down, so a 1 mV/ns ramp reads about 7 mV low. The coarse ramp
     only finds the window, and a second ramp at 0.025 mV/ns through that window
-    gives the margin within 1 mV of a DC sweep."""
+    gives the margin within 1 mV of a DC sweep. Steps of up to 5 ns (0.125 mV of
+    the fine ramp) moved no figure by more than 0.5 mV against 2 ns at tt, and
+    take about 40 % less time, most of it in the test modes' entry."""
     begin, stop = ramp(start)
     lines = [f"alter @VSWEEP[pwl] = [ 0 $vsup {begin:.0f}n $vsup {stop:.0f}n {SWEEP_LOW} ]",
-             f"tran 2n {stop:.0f}n uic"]
+             f"tran {SWEEP_STEP} {stop:.0f}n uic"]
     for cell, node in CELLS:
         lines += [f"meas tran coarse_{cell} find v(SWEEP) when v({node})=$half fall=1",
                   *keep(f"coarse_{cell}", f"coarse_{cell}")]
@@ -599,7 +605,7 @@ def margin_sweep(tag, start, hold_levels=False):
         lines += [f"let top{n} = $coarse_{cell} + {FINE_ABOVE}", f"let low{n} = $coarse_{cell} - {FINE_BELOW}"]
         points += [f"{time + 50:.0f}n $&top{n}", f"{time + 150:.0f}n $&top{n}", f"{time + 150 + window:.0f}n $&low{n}"]
         time += 150 + window
-    lines += [f"alter @VSWEEP[pwl] = [ {' '.join(points)} ]", f"tran 2n {time:.0f}n uic"]
+    lines += [f"alter @VSWEEP[pwl] = [ {' '.join(points)} ]", f"tran {SWEEP_STEP} {time:.0f}n uic"]
     for cell, node in CELLS:
         name = f"wm_{tag}_{cell}"
         lines += [f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",

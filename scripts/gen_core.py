@@ -47,7 +47,7 @@ def main():
     for b in range(BITS):
         lines += [
             f"Xmux{b} BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} SL{b} SLB{b} W{b} WB{b} RDB0 RDB1 WR0 WR1 VDD_SENSE VSS peat_colmux",
-            f"Xsense{b} SL{b} SLB{b} SAE DOUT{b} VDD_SENSE VSS peat_sense",
+            f"Xsense{b} SL{b} SLB{b} SAE PCB DOUT{b} VDD_SENSE VSS peat_sense",
             f"Xdriver{b} D{b} WDEN W{b} WB{b} VBLL VDD_WD VSS peat_write_driver",
         ]
     lines += ["", "* WIRE LOADS, 0.2 fF/um"]

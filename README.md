@@ -231,7 +231,7 @@ In the test modes the wordline stays up for the whole high phase. The screen
 testbench writes two weak cells (one for each mode, made by a series source on
 one pass gate, normal margin 17.3 mV at tt) at code 0 and then in their own
 test mode, where they must fail, and checks every other bit written in both
-directions. It clocks writes and reads at a 4 us test period.
+directions. It clocks writes and reads at a 2 us test period.
 
 ### The drawn array
 

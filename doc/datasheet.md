@@ -108,7 +108,7 @@ testbench that holds it, unless another run is named.
 | Test rail overshoot on entry, codes in use | tt | 0.001 and 0.03 mV | screen, tt |
 | Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.58 and 4.70 us | screen, tt |
 | Test rail settling to 2 mV, code 7 | sf_hot (slowest) | 6.5 us | hand runs on the step bench loads |
-| Test rail against its nominal level before the wordline falls | tt, 4 us test clock | 0.11 mV | screen, tt |
+| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.11 mV | screen, tt |
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt (hand run) |
 | Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt (hand run) |
 
