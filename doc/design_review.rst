@@ -175,14 +175,19 @@ the bench and corner, and the figures it gave are in the README.
        and pulls ROWEN low, which ends the read wordline inside every row
        driver. Every control wire, PCB included, is entered over the 10 um
        slice. The read switches (0.6 um), their drivers (1 um) and the output
-       latch's enables (1 um) were narrowed. The supply row is still missed
-       at 101.8 uA (tt, extracted array): the replica trips when the bitlines
+       latch's enables (1 um) were narrowed. That left the supply at
+       101.8 uA (tt, extracted array): the replica trips when the bitlines
        are 0.25 V down, but the wordline needs about 400 ps more to fall while
        a bitline falls at 5.5 mV/ps, so every read bitline still goes near
-       0 V. A faster stop (wider row gates, a pull-down on each wordline) was
-       tried and saved under 1 uA. The item stays open.
-     - supply bench at tt (row supply, open), access at every corner and
-       access_mismatch at tt and fs_cold (split at SAE printed).
+       0 V, and a faster stop (wider row gates, a pull-down on each wordline)
+       saved under 1 uA. Both read-switch lines also swung on every access.
+       They now stay open between reads: only the selected column's switch
+       closes on a read, from XEN to DET, and two PMOS on PCB precharge each
+       sense amplifier's nodes. The PCB driver went from 9.6 to 6 um and the
+       sense tails and SAE driver from 2 to 1.4 um. Supply SUPPLY_CI at tt.
+     - supply bench at tt (row supply), access at every corner and
+       access_mismatch at tt and fs_cold (split at SAE printed), pattern at
+       every corner.
    * - 19
      - Standby at ff_hot was 16.6 uA against the 2 uA stretch row, nearly all
        in minimum-length PMOS that are off with the full supply across them.
@@ -283,8 +288,13 @@ the bench and corner, and the figures it gave are in the README.
        the last capture), the step bench alters its pin sources instead of
        resetting, and the tracking bench sweeps both fine windows in one
        transient. With the extracted array in every bench that holds it, CI
-       on a fresh clone took 199.7 CPU-minutes and 35.0 minutes here, still
-       over the 180 CPU-minute budget. That item stays open.
+       on a fresh clone then took 199.7 CPU-minutes and 35.0 minutes here.
+       The step bench's operating points now use source stepping in place of
+       gmin stepping, the tracking sweeps a 5 ns step in place of 2 ns, and
+       the screen a 2 us test clock and a 20 ns step in place of 4 us and
+       10 ns, each shown at tt to move no figure by more than 0.5 mV or 1 %
+       on the same netlist (the tracking step at its three corners too).
+       CI_FIGURES
      - CI's CPU table in the closing note of the issue.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline

@@ -487,7 +487,9 @@ def screen():
     release = "xdut.xcore.xstepgen.release"
     lines += ["", ".csparam kpg = {k_pg}", ".csparam kpu = {k_pu}", "", ".control",
               *save(*OUTPUTS, "v(xdut.xcore.VWL)", "v(xdut.xcore.VBLL)", f"v({release})"),
-              f"tran 10n {stop_us * 1e3:.0f}n 0 10n uic"]
+              # A 20 ns step moved the settle times by 7 ns, the overshoot by 0.14 mV and
+              # the rail error by 0.01 mV against 10 ns (tt), for about a quarter less time.
+              f"tran 20n {stop_us * 1e3:.0f}n 0 20n uic"]
 
     # READ CHECKS
     lines += ["meas tran supply_level avg v(VDD) from=0.1u to=0.4u", "let half = supply_level / 2",

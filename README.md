@@ -84,13 +84,18 @@ On entering a test mode the rail passes its final level by 0.001 mV
 tt (screen bench). At code 7 the pass-gate rail passes its level by 20.7 mV at
 ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
 
-The tracking bench was also run with 20 mismatch samples at tt outside CI
-(`signoff sim signoff/peat.toml tracking --corner tt --samples 20`), and 14
-samples finished before the run was stopped. Across them track_pg is
-6.66 +- 0.96 mV (largest 8.32 mV), set by the marginal cell, and track_pu is
-9.13 +- 5.90 mV (largest 24.49 mV), set by the nominal cell. With mismatch the
-nominal cell's cold loss ranges from 6.8 to 37.5 mV, while the marginal cell's
-stays at 38.7 +- 0.4 mV.
+The tracking bench was also run with 20 mismatch samples at tt outside CI,
+on this tree with its 5 ns sweep step
+(`signoff sim signoff/peat.toml tracking --corner tt --samples 20 -j 3 --out build/signoff/tracking_mc`,
+22 December 2026). track_pg is 6.53 +- 1.18 mV (4.63 to 8.83 mV), set by the
+marginal cell in every sample. track_pu is 10.05 +- 8.33 mV (4.68 to
+34.56 mV), set by the nominal cell in every sample: with mismatch the nominal
+cell's cold loss ranges from -3.3 to 37.6 mV (mean 31.9, sd 12.9), so where it
+is small the pull-up test over-stresses that cell, while the marginal cell's
+cold loss stays at 38.6 +- 0.4 mV. Every sample is within the 40 mV row. The
+yield model has to carry the nominal cell's cold loss as a random quantity,
+not a constant. (An earlier run of 14 samples on the 2 ns step gave the same
+picture.)
 
 The crossings of the specification's ranges that the locked corners leave out
 are in `doc/crossings.md` (`make crossings`).
@@ -201,13 +206,22 @@ quarter of a real row driver, so RWL leads the wordline a little (150 ps at tt,
 corners. RBL falls about four times faster than a data bitline, and a skewed
 inverter (DET) trips near 0.6 VDD.
 
-DET does three things. It opens the read switch of the selected column (both
-columns are already open from the start of the access through XEN, so the
-sense nodes follow the bitlines), it fires SAE once both read switches are
-open, and it pulls ROWEN low, which ends the read wordline inside every row
-driver. The stop path is two gates long and does not go back through WLEN and
+The read switches are open between reads, and two PMOS on PCB hold each
+sense amplifier's nodes at VDD meanwhile. On a read only the selected column's
+switch closes, as the wordline rises (through XEN), so its sense nodes follow
+its bitlines from VDD. DET does three things. It opens that switch again, it
+fires SAE once both read switches are open, and it pulls ROWEN low, which ends
+the read wordline inside every row driver. The stop path is two gates long and does not go back through WLEN and
 the predecoder. Writes keep their delay chain, because a write must last until
-the cell has flipped.
+the cell has flipped, and leave both read switches open.
+
+In the first form of this scheme both read-switch lines fell at the end of
+every access and rose at the start of the next, and the sense nodes were
+recharged through the precharged bitlines. Each line carries 16 switch gates
+and 90 um of wire, about 3 uA at 50 MHz, so holding the switches open between
+reads (one line swings on a read, none on a write) and precharging the sense
+nodes from PCB cut the supply at tt from 101.8 to 96.1 uA (supply bench with
+the schematic periphery and the extracted array, before the CI run below).
 
 The split at SAE is 379 mV at tt, 227 mV at ss_cold and 314 mV at fs_cold, and
 179 mV in the worst of ten mismatch samples at fs_cold (access bench). The

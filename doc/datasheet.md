@@ -35,7 +35,7 @@ write of the pattern and access runs is made at one of the two limits.
 | Setup of every input before CLK rises | 0.8 | | ns |
 | Hold of every input after CLK rises | 0.3 | | ns |
 | Clock to valid DOUT, worst corner | | 6 | ns |
-| Clock high time, test modes | 2 | | us |
+| Clock high and low time, test modes | 1 | | us |
 
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
@@ -54,12 +54,13 @@ The control testbench measured the setup and hold of each input by bisection
 At the rising edge the input flip-flops take CE, WE and the address. The DIN
 flip-flops are clocked only on writes, through a clock gate whose latch is
 transparent while CLK is low, so DIN is taken one gate delay after CLK. The
-precharge then ends, the selected wordline rises, and both read switches of
-each bit open. On a read a replica row raises RWL with the wordline, and four
-replica cells pull the replica bitline down. When it trips a skewed inverter,
-the selected column's read switch stays open, SAE fires, the read wordline
-ends in its row driver, and the output latch follows the sense amplifier while
-SAE is high. On a write, the write driver pulls the zero-side bitline of the
+precharge then ends and the selected wordline rises. The read switches are
+open between reads, and the sense nodes are held at VDD by their own pull-ups
+while PCB is low. On a read the selected column's switch closes as the wordline
+rises, a replica row raises RWL with the wordline, and four replica cells pull
+the replica bitline down. When it trips a skewed inverter, the selected switch
+opens again, SAE fires, the read wordline ends in its row driver, and the
+output latch follows the sense amplifier while SAE is high. On a write, the write driver pulls the zero-side bitline of the
 selected column to VBLL, and a delay chain ends the wordline. Precharge returns
 after the wordline falls.
 

@@ -42,7 +42,8 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The read switches closed before SAE fell, until ACC was added to the SAE gate.
 - An internal node named xen was the same net as XEN, because SPICE ignores case. It was renamed.
 - The first replica row led the wordline by 370 ps at ss_cold, so the split fell to 80 to 117 mV and eight reads failed. A quarter-size replica row driver gives 227 mV there.
-- Reads still cost about 0.76 pC each with the replica timing, because the wordline needs about 300 ps to fall after the trip while a cell pulls its bitline at about 5 mV/ps. The supply row is missed (listed as open).
+- Reads still cost about 0.76 pC each with the replica timing, because the wordline needs about 300 ps to fall after the trip while a cell pulls its bitline at about 5 mV/ps. The supply row was missed at 101.8 uA.
+- With the replica timing both read-switch lines (16 switch gates and 90 um of wire each, about 3 uA each at 50 MHz) swung on every access, reads and writes alike, because the switches were closed between accesses so that the precharged bitlines would recharge the sense nodes. The switches now stay open between reads, only the selected column's closes on a read (from XEN to DET), and two PMOS on PCB precharge each sense amplifier's nodes. Supply at tt fell to 96.1 uA (supply bench). A draft that gated the new pull-ups with SAE was dropped before it was run, since they would have pulled against the cell through the closed switch until SAE; they follow PCB, which is high for the whole access.
 
 ## Integration
 
@@ -55,3 +56,6 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - LVS refused the first array schematic because it held ideal wire capacitors. Extraction now supplies them, and the generator writes none.
 - The screen bench's own array, named peat_array, was replaced by the drawn one as soon as the array got a layout, so the weak cells vanished. The bench now names its array, core and macro screen_array, screen_core and screen_macro, and gives its array the extracted wire capacitances.
 - After the entry sequencer went in, the tracking bench measured the test modes before they had stepped (VWL 1.796 V at code 2, tracking 35 and 37 mV at tt), because it waited 1 us. It now waits 7.5 us, and both cells' fine windows share one transient so that the wait is paid once a mode.
+- Hand runs of decks copied out of signoff's run folders, without signoff's start-up file (`set ngbehavior=hsa`), spent 180 s expanding the macro instead of 7 s and gave other figures (the step bench's worst error at tt, sample 1, read 1.59 against 0.82 mV). Hand runs now point SPICE_USERINIT_DIR at the .spiceinit that signoff writes.
+- Each of the step bench's 21 operating points starts cold, fails plain Newton with the loop closed, and took about 2 s in gmin stepping. Starting each code from the last through a DC sweep of a coded source fell into gmin stepping at every point and moved the levels by up to 0.6 mV. Source stepping (`gminsteps=0`) reaches the same levels to 1 uV at tt, sample 1, and within 0.07 mV at every corner (reltol bounds an operating point no closer), in about two thirds of the time; the 20 mismatch samples gave 4.48 mV again.
+- Most of a tracking run was spent in the 7.5 us entry of each test mode at a 2 ns step, twice a mode. A 5 ns step moved no margin or tracking figure by more than 0.5 mV at tt and 0.2 mV at fs_cold, sf_hot and ss_cold, and cut the run by about 40 %; a 10 ns step moved the 25 C margin by 26 mV and was not taken.
