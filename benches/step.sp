@@ -2,6 +2,10 @@
 .include ../cells/peat_stepgen.spice
 .include ../cells/peat_bitcell.spice
 
+* Each code's operating point starts cold, and plain Newton never converges there with
+* the loop closed, so it goes straight to gmin stepping.
+.option noopiter
+
 * SUPPLIES
 * The step generator has its own source, so its current excludes the loads and the pin buffers.
 vsg VDDSG 0 {vdd}
@@ -47,9 +51,12 @@ cwl15 WL15 0 40f
 * WHOLE-WORD WRITE ON VBLL
 * Eight write drivers write the word of data into row 0 through the column multiplexers.
 * After the cells flip, their pull-downs draw current from the raised VBLL through the pass gates.
-* Column 1 of every bit stays precharged, and its read switches hold the sense nodes there.
+* Bits 0 to 3 take DATA and bits 4 to 7 its inverse, so every operating point loads VBLL
+* through both bitline sides, four cells on each. Column 1 of every bit stays precharged.
 vdata DATAIN 0 0
+vdatab DATABIN 0 {vdd}
 xbdata DATAIN 0 0 VDD VDD DATA sky130_fd_sc_hd__buf_2
+xbdatab DATABIN 0 0 VDD VDD DATAB sky130_fd_sc_hd__buf_2
 xbwd ENIN 0 0 VDD VDD WDEN sky130_fd_sc_hd__buf_2
 xbwr ENIN 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_2
 xbrd ENIN 0 0 VDD VDD RDB0 sky130_fd_sc_hd__buf_2
@@ -73,31 +80,26 @@ xmux3 BL3A BLB3A BL3B BLB3B SL3 SLB3 W3 WB3 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell3 BL3A BLB3A WL0 VDD 0 peat_bitcell
 xprecharge3a BL3A BLB3A VDD VDD peat_precharge
 xprecharge3b BL3B BLB3B 0 VDD peat_precharge
-xdriver4 DATA WDEN W4 WB4 VBLL VDD 0 peat_write_driver
+xdriver4 DATAB WDEN W4 WB4 VBLL VDD 0 peat_write_driver
 xmux4 BL4A BLB4A BL4B BLB4B SL4 SLB4 W4 WB4 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell4 BL4A BLB4A WL0 VDD 0 peat_bitcell
 xprecharge4a BL4A BLB4A VDD VDD peat_precharge
 xprecharge4b BL4B BLB4B 0 VDD peat_precharge
-xdriver5 DATA WDEN W5 WB5 VBLL VDD 0 peat_write_driver
+xdriver5 DATAB WDEN W5 WB5 VBLL VDD 0 peat_write_driver
 xmux5 BL5A BLB5A BL5B BLB5B SL5 SLB5 W5 WB5 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell5 BL5A BLB5A WL0 VDD 0 peat_bitcell
 xprecharge5a BL5A BLB5A VDD VDD peat_precharge
 xprecharge5b BL5B BLB5B 0 VDD peat_precharge
-xdriver6 DATA WDEN W6 WB6 VBLL VDD 0 peat_write_driver
+xdriver6 DATAB WDEN W6 WB6 VBLL VDD 0 peat_write_driver
 xmux6 BL6A BLB6A BL6B BLB6B SL6 SLB6 W6 WB6 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell6 BL6A BLB6A WL0 VDD 0 peat_bitcell
 xprecharge6a BL6A BLB6A VDD VDD peat_precharge
 xprecharge6b BL6B BLB6B 0 VDD peat_precharge
-xdriver7 DATA WDEN W7 WB7 VBLL VDD 0 peat_write_driver
+xdriver7 DATAB WDEN W7 WB7 VBLL VDD 0 peat_write_driver
 xmux7 BL7A BLB7A BL7B BLB7B SL7 SLB7 W7 WB7 RDB0 0 WR0 0 VDD 0 peat_colmux
 xcell7 BL7A BLB7A WL0 VDD 0 peat_bitcell
 xprecharge7a BL7A BLB7A VDD VDD peat_precharge
 xprecharge7b BL7B BLB7B 0 VDD peat_precharge
-
-* Each code's operating point starts cold. Plain Newton fails there with the loop
-* closed, and source stepping reaches it in about two thirds of the time that gmin
-* stepping takes, with the same levels to 1 uV (tt, sample 1).
-.option gminsteps=0
 
 .control
 set num_threads=1
@@ -133,7 +135,7 @@ let isg = -1e6*i(vsg)
 echo "test_pg_ua = $&isg"
 
 * PULL-UP TEST
-* The word is written as all zeros and as all ones, so both bitline sides load VBLL.
+* The half-ones word loads VBLL through both bitline sides at once.
 alter vpg dc = 0
 alter vpu dc = $vsup
 foreach k 1 2 3 4 5 6 7
@@ -146,21 +148,13 @@ foreach k 1 2 3 4 5 6 7
   alter vc1 dc = $&level
   let level = b0*$vsup
   alter vc0 dc = $&level
-  foreach state 0 1
-    let level = $state*$vsup
-    alter vdata dc = $&level
-    op
-    let err = 1000*(v(vbll) - v(vdd)*$k/96)
-    let aerr = abs(err)
-    if aerr > $worst
-      set worst = $&aerr
-    end
-    if $state = 0
-      echo "err_pu{$k}_mv = $&err"
-    else
-      echo "err_pu{$k}_ones_mv = $&err"
-    end
+  op
+  let err = 1000*(v(vbll) - v(vdd)*$k/96)
+  let aerr = abs(err)
+  if aerr > $worst
+    set worst = $&aerr
   end
+  echo "err_pu{$k}_mv = $&err"
 end
 let isg = -1e6*i(vsg)
 echo "test_pu_ua = $&isg"

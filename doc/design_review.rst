@@ -289,8 +289,10 @@ the bench and corner, and the figures it gave are in the README.
        resetting, and the tracking bench sweeps both fine windows in one
        transient. With the extracted array in every bench that holds it, CI
        on a fresh clone then took 199.7 CPU-minutes and 35.0 minutes here.
-       The step bench's operating points now use source stepping in place of
-       gmin stepping, the tracking sweeps a 5 ns step in place of 2 ns, and
+       The step bench's operating points go straight to gmin stepping and its
+       pull-up test writes a half-ones word (15 operating points in place of
+       22), the tracking sweeps take a 5 ns step in place of 2 ns and wait
+       3 us in place of 8 us for the code-0 levels, and
        the screen a 2 us test clock and a 20 ns step in place of 4 us and
        10 ns, each shown at tt to move no figure by more than 0.5 mV or 1 %
        on the same netlist (the tracking step at its three corners too).

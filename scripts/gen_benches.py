@@ -549,6 +549,9 @@ NORMAL_START = 100.0    # ns, rails up from the supply ramp
 # mode is entered, then steps to the code, and settles to 2 mV by 6.5 us at the slow corners.
 TEST_START = 7500.0     # ns, test rail settled after entering its mode
 LEVEL_TIME = 8000.0     # ns, write path and pull-up rail settled after the entry sequence
+# At code 0 the footer holds VBLL from the start and nothing steps, so the write path
+# has only its own settling to do.
+LEVEL_TIME_CODE0 = 3000.0  # ns
 # Pass-gate threshold shift of the marginal cell, chosen at tt so that its
 # normal margin at -40 C lies near zero.
 MARGINAL_SHIFT = 0.99   # V
@@ -659,9 +662,10 @@ def pull_up_levels(codes, tag_of):
     lines = []
     for code in codes:
         tag = tag_of(code)
-        lines += set_code(code) + [f"tran 10n {LEVEL_TIME:.0f}n uic",
-                                   f"meas tran vlow_{tag}_v avg v(BL0) from={LEVEL_TIME - 100:.0f}n to={LEVEL_TIME:.0f}n",
-                                   f"meas tran vbll_{tag}_v avg v(VBLL) from={LEVEL_TIME - 100:.0f}n to={LEVEL_TIME:.0f}n",
+        level_time = LEVEL_TIME_CODE0 if code == 0 else LEVEL_TIME
+        lines += set_code(code) + [f"tran 10n {level_time:.0f}n uic",
+                                   f"meas tran vlow_{tag}_v avg v(BL0) from={level_time - 100:.0f}n to={level_time:.0f}n",
+                                   f"meas tran vbll_{tag}_v avg v(VBLL) from={level_time - 100:.0f}n to={level_time:.0f}n",
                                    *keep(f"vlow_{tag}", f"vlow_{tag}_v * 1e3"), *keep(f"vbll_{tag}", f"vbll_{tag}_v * 1e3"),
                                    f'echo "vlow_{tag}_mv = $vlow_{tag}"', f'echo "vbll_{tag}_mv = $vbll_{tag}"']
     return lines

@@ -57,5 +57,5 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The screen bench's own array, named peat_array, was replaced by the drawn one as soon as the array got a layout, so the weak cells vanished. The bench now names its array, core and macro screen_array, screen_core and screen_macro, and gives its array the extracted wire capacitances.
 - After the entry sequencer went in, the tracking bench measured the test modes before they had stepped (VWL 1.796 V at code 2, tracking 35 and 37 mV at tt), because it waited 1 us. It now waits 7.5 us, and both cells' fine windows share one transient so that the wait is paid once a mode.
 - Hand runs of decks copied out of signoff's run folders, without signoff's start-up file (`set ngbehavior=hsa`), spent 180 s expanding the macro instead of 7 s and gave other figures (the step bench's worst error at tt, sample 1, read 1.59 against 0.82 mV). Hand runs now point SPICE_USERINIT_DIR at the .spiceinit that signoff writes.
-- Each of the step bench's 21 operating points starts cold, fails plain Newton with the loop closed, and took about 2 s in gmin stepping. Starting each code from the last through a DC sweep of a coded source fell into gmin stepping at every point and moved the levels by up to 0.6 mV. Source stepping (`gminsteps=0`) reaches the same levels to 1 uV at tt, sample 1, and within 0.07 mV at every corner (reltol bounds an operating point no closer), in about two thirds of the time; the 20 mismatch samples gave 4.48 mV again.
+- Each of the step bench's 22 operating points starts cold, fails plain Newton with the loop closed, and took about 2.5 s in gmin stepping. Starting each code from the last through a DC sweep of a coded source fell into gmin stepping at every point and moved the levels by up to 0.6 mV. Source stepping (`gminsteps=0`) matched gmin stepping at tt, sample 1, but in the CI run of commit 2ad3071 it failed in 5 of 25 runs and ngspice fell back to its transient operating point, which signoff flagged. Rerun by hand at ff_hot, that fallback gave 0.18 mV against 0.11 mV with gmin stepping, and 0.53 and 1.33 mV with 10 gmin steps or 20 source steps, so an operating point reached that way may not be settled. Source stepping was dropped. The bench now goes straight to gmin stepping (`noopiter`, same figures at every corner), and the pull-up test writes a word of four zeros and four ones, so that each operating point loads VBLL through both bitline sides and 7 operating points replace 14.
 - Most of a tracking run was spent in the 7.5 us entry of each test mode at a 2 ns step, twice a mode. A 5 ns step moved no margin or tracking figure by more than 0.5 mV at tt and 0.2 mV at fs_cold, sf_hot and ss_cold, and cut the run by about 40 %; a 10 ns step moved the 25 C margin by 26 mV and was not taken.
