@@ -184,7 +184,7 @@ the bench and corner, and the figures it gave are in the README.
        They now stay open between reads: only the selected column's switch
        closes on a read, from XEN to DET, and two PMOS on PCB precharge each
        sense amplifier's nodes. The PCB driver went from 9.6 to 6 um and the
-       sense tails and SAE driver from 2 to 1.4 um. Supply SUPPLY_CI at tt.
+       sense tails and SAE driver from 2 to 1.4 um. Supply is 96.1 uA at tt (CI run of commit 4c9af40, extracted array).
      - supply bench at tt (row supply), access at every corner and
        access_mismatch at tt and fs_cold (split at SAE printed), pattern at
        every corner.
@@ -296,7 +296,10 @@ the bench and corner, and the figures it gave are in the README.
        the screen a 2 us test clock and a 20 ns step in place of 4 us and
        10 ns, each shown at tt to move no figure by more than 0.5 mV or 1 %
        on the same netlist (the tracking step at its three corners too).
-       CI_FIGURES
+       CI on a fresh clone of commit 4c9af40 then took 180.9 CPU-minutes
+       and 28.7 minutes here, still 0.9 CPU-minutes over the budget, so that
+       item stays open (pattern 94.9, access 42.1, step 16.6, tracking 14.2
+       and screen 5.8 CPU-minutes).
      - CI's CPU table in the closing note of the issue.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline

@@ -38,50 +38,53 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 ## Results
 
 The figures below are from the CI run of 22 December 2026 on a fresh clone of
-this tree (`bash .ci/run`, which calls `make test`). Every bench that holds the
-array simulated the extracted array (the drawn layout with its wire
-capacitance), and the periphery is the schematic. The right-hand column gives
-the figure of the first cut, on the schematic array with estimated wire loads,
-from the README of the landing before this one. The periphery changed between
-the two (replica read timing, periphery PMOS at L = 0.18 um, entry sequencer),
-so the columns differ by more than the layout.
+commit 4c9af40 (`bash .ci/run`, which calls `make test`). Every bench that
+holds the array simulated the extracted array (the drawn layout with its wire
+capacitance), and the periphery is the schematic. The right-hand column is the
+same tree with the schematic array, which carries no wire capacitance at all
+(`signoff sim signoff/peat.toml pattern access tracking step screen supply standby loop read_snm --schematic --samples 0 -j 5 --out build/signoff/schematic`
+on commit cb681ae, whose circuits are those of 4c9af40; its screen bench
+took a 10 ns step). Mismatch rows were not run on the schematic array.
+Benches that hold no array (read SNM, step, loop, screen) give the same figure
+in both columns.
 
-| Row | Limit | Extracted array, worst corner | First cut, schematic |
+| Row | Limit | Extracted array, worst corner | Schematic array, no wires |
 |---|---|---|---|
-| Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) | 0 |
-| Clock to valid DOUT | at most 6 ns | 3.28 ns (ss_cold), 2.01 ns at tt | 2.41 ns (ss_cold) |
-| Read errors, access bench and 20 mismatch samples | 0 | 0 | 0 |
-| Split at SAE, access bench | at least 100 mV (plan) | 410 mV (ss_cold), 405 mV worst sample (tt and fs_cold) | not printed |
-| Read SNM | at least 120 mV | 226.6 mV (sf_hot) | 226.6 mV |
-| Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) | 148.5 mV |
-| Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) | 0.18 mV |
-| Step error, mean + 3 sigma, 20 samples | at most 8 mV | 4.48 mV (tt) | 4.08 mV |
-| Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) | 87.3 deg, without the rail load |
-| Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) | 58.1 deg, without the rail load |
-| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) | 62.5 dB |
-| Supply current, 50 MHz | at most 100 uA | 101.8 uA (tt), missed | 98.25 uA, wires underestimated |
-| Standby leakage (stretch) | at most 2 uA | 1.10 uA (ff_hot) | 16.6 uA |
-| Screen errors, both modes, weak cells caught | 0, 2 | 0, 2 (tt) | 0, no weak cells |
-| Test rail against its nominal level | at most 2 mV | 0.11 mV (tt) | 0.07 mV, against itself |
-| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 10.6 mV (sf_hot) |
-| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.14 mV (ss_cold) | 9.4 mV at k_PU = 3 |
+| Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) | 0 at all five corners |
+| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt | 3.17 ns (ss_cold), 1.90 ns at tt |
+| Read errors, access bench and 20 mismatch samples | 0 | 0 | 0 (nominal corners only) |
+| Split at SAE, access bench | at least 100 mV (plan) | 419 mV (ss_cold); 410 mV worst of 20 samples (fs_cold) | 330 mV (sf_hot) |
+| Read SNM | at least 120 mV | 226.6 mV (sf_hot) | same bench |
+| Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) | same bench |
+| Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) | same bench |
+| Step error, mean + 3 sigma, 20 samples | at most 8 mV | 4.48 mV (tt) | same bench |
+| Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) | same bench |
+| Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) | same bench |
+| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) | same bench |
+| Supply current, 50 MHz | at most 100 uA | 96.1 uA (tt) | 74.8 uA |
+| Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) | 1.07 uA |
+| Screen errors, both modes, weak cells caught | 0, 2 | 0, 2 (tt) | same bench |
+| Test rail against its nominal level | at most 2 mV | 0.16 mV (tt) | 0.15 mV (10 ns step) |
+| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.64 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
+| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.10 mV (ss_cold) | 6.24 mV (ss_cold) |
+| Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt | no wires |
 | Yield model agreement, overscreen | 15 mV, 2 % | not built | not built |
 | March C- controller, bench, flow | | not built | not built |
 
-The supply row is missed by 1.8 uA. The groups at tt are control 46.2 uA, array
-and precharge 31.5 uA, write drivers 10.6 uA, wordline rail and step generator
-4.6 uA, sense and output 4.4 uA, and decoder 4.4 uA. The control's largest
-loads are the PCB driver (8.8 uA), the two read-switch lines (3.8 uA each),
-SAE (3.3 uA) and ROWEN (2.8 uA). Reads still take every bitline of the row to
-near 0 V, because the wordline needs about 400 ps to fall after the replica
-trips while a bitline falls at about 5.5 mV/ps, so the replica timing saved
-little charge. Standby leakage at ff_hot is 1.10 uA: control 0.34 uA, sense
-0.24 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
+Supply at tt is 96.1 uA: control 41.2 uA, array and precharge 28.5 uA, write
+drivers 10.7 uA, sense and output 6.6 uA, wordline rail and step generator
+4.6 uA, and decoder 4.4 uA. The wires of the drawn array cost 21 uA against the
+schematic array (74.8 uA), most of it in the bitlines (13.6 against 28.5 uA in
+the array group). Reads still take every bitline of the row to near 0 V,
+because the wordline needs about 400 ps to fall after the replica trips while
+a bitline falls at about 5.5 mV/ps. The architecture's target of 85 uA is not
+reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense
+0.25 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
 decoder 0.09 uA.
 
-On entering a test mode the rail passes its final level by 0.001 mV
-(pass-gate) and 0.03 mV (pull-up) and settles to 2 mV in 4.58 and 4.70 us at
-tt (screen bench). At code 7 the pass-gate rail passes its level by 20.7 mV at
+On entering a test mode the rail passes its final level by 0 mV (pass-gate)
+and 0.18 mV (pull-up) and settles to 2 mV in 4.57 and 4.69 us at tt (screen
+bench, 20 ns step). At code 7 the pass-gate rail passes its level by 20.7 mV at
 ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
 
 The tracking bench was also run with 20 mismatch samples at tt outside CI,
@@ -221,12 +224,13 @@ recharged through the precharged bitlines. Each line carries 16 switch gates
 and 90 um of wire, about 3 uA at 50 MHz, so holding the switches open between
 reads (one line swings on a read, none on a write) and precharging the sense
 nodes from PCB cut the supply at tt from 101.8 to 96.1 uA (supply bench with
-the schematic periphery and the extracted array, before the CI run below).
+the schematic periphery and the extracted array; the same in the CI run above).
 
-The split at SAE is 379 mV at tt, 227 mV at ss_cold and 314 mV at fs_cold, and
-179 mV in the worst of ten mismatch samples at fs_cold (access bench). The
-bitline still swings further after SAE, because a cell pulls its bitline at
-about 5 mV/ps at tt and the wordline needs about 300 ps to fall after DET.
+The split at SAE is 584 mV at tt, 419 mV at ss_cold and 534 mV at fs_cold, and
+410 mV in the worst of ten mismatch samples at fs_cold (access bench, CI run
+above). The bitline still swings further after SAE, because a cell pulls its
+bitline at about 5 mV/ps at tt and the wordline needs about 300 ps to fall
+after DET.
 
 ### Test-mode entry
 

@@ -88,28 +88,28 @@ screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
 
 ## Measured figures
 
-The figures come from the CI run of 22 December 2026 on a fresh clone
+The figures come from the CI run of 22 December 2026 on a fresh clone of commit 4c9af40
 (`signoff run signoff/peat.toml`), with the extracted array in every
 testbench that holds it, unless another run is named.
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
-| Clock to valid DOUT | ss_cold (worst) | 3.28 ns | access, five corners |
-| Clock to valid DOUT | tt | 2.01 ns | access, tt |
-| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 410 mV, 405 mV | access |
+| Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
+| Clock to valid DOUT | tt | 2.15 ns | access, tt |
+| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 419 mV, 410 mV | access |
 | Pattern bit errors | every corner | 0 | pattern, five corners |
-| Supply current, alternating write and read at 50 MHz | tt | 101.8 uA (limit 100, missed) | supply, tt |
-| Standby current, clock stopped | ff_hot | 1.10 uA | standby, ff_hot |
+| Supply current, alternating write and read at 50 MHz | tt | 96.1 uA | supply, tt |
+| Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
 | Step error, every code and both buffers | 25 C, 1.8 V, worst section fs | 0.23 mV | step, five corners |
 | Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
 | Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
 | DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
-| Test rail overshoot on entry, codes in use | tt | 0.001 and 0.03 mV | screen, tt |
-| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.58 and 4.70 us | screen, tt |
+| Test rail overshoot on entry, codes in use | tt | 0 and 0.18 mV | screen, tt |
+| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.57 and 4.69 us | screen, tt |
 | Test rail settling to 2 mV, code 7 | sf_hot (slowest) | 6.5 us | hand runs on the step bench loads |
-| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.11 mV | screen, tt |
+| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.16 mV | screen, tt |
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt (hand run) |
 | Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt (hand run) |
 
