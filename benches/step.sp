@@ -2,8 +2,8 @@
 .include ../cells/peat_stepgen.spice
 .include ../cells/peat_bitcell.spice
 
-* Each code's operating point starts cold, and plain Newton never converges there with
-* the loop closed, so it goes straight to gmin stepping.
+* Each code's operating point starts cold, and plain Newton failed there with the loop
+* closed in every log read, so it goes straight to gmin stepping (same figures).
 .option noopiter
 
 * SUPPLIES

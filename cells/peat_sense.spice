@@ -6,13 +6,15 @@ XLN SL SLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps
 XLNB SLB SL TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLPB SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; narrowed from 2 um for SAE's load, the split at SAE is 419 mV at ss_cold
 
 * SENSE NODE PRECHARGE
 * The read switches are open between reads, so the pair is held at VDD here with
-* the bitlines, and meets them at VDD when its switch closes. PCB lets go before
-* that and is back after SAE has fallen, so the cell never fights this pull-up.
-XPSL SL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; restores a sense node in about 1 ns
+* the bitlines, and meets them at VDD when its switch closes. PCB is high from the
+* access start, before XEN closes the switch, so this pull-up is off while the cell
+* pulls its bitline. Whether PCB returns before or after SAE falls was not measured;
+* the output latch only sets from a falling sense node, so a late pull-up is harmless.
+XPSL SL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: a sense node of a few fF has the whole precharge phase
 XPSLB SLB PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE NODE INVERTERS

@@ -488,7 +488,7 @@ def screen():
     lines += ["", ".csparam kpg = {k_pg}", ".csparam kpu = {k_pu}", "", ".control",
               *save(*OUTPUTS, "v(xdut.xcore.VWL)", "v(xdut.xcore.VBLL)", f"v({release})"),
               # A 20 ns step moved the settle times by 7 ns, the overshoot by 0.14 mV and
-              # the rail error by 0.01 mV against 10 ns (tt), for about a quarter less time.
+              # the rail error by 0.01 mV against 10 ns (tt); 361 against 475 s, not run side by side.
               f"tran 20n {stop_us * 1e3:.0f}n 0 20n uic"]
 
     # READ CHECKS
@@ -550,7 +550,8 @@ NORMAL_START = 100.0    # ns, rails up from the supply ramp
 TEST_START = 7500.0     # ns, test rail settled after entering its mode
 LEVEL_TIME = 8000.0     # ns, write path and pull-up rail settled after the entry sequence
 # At code 0 the footer holds VBLL from the start and nothing steps, so the write path
-# has only its own settling to do.
+# has only its own settling to do: 3 us gave the levels of 8 us within 2 uV at
+# fs_cold, sf_hot and ss_cold.
 LEVEL_TIME_CODE0 = 3000.0  # ns
 # Pass-gate threshold shift of the marginal cell, chosen at tt so that its
 # normal margin at -40 C lies near zero.

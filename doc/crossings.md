@@ -3,7 +3,7 @@
 Each block's shortest testbench is run on the schematic at the crossings of the specification's
 ranges that the locked corners leave out. The rows are the locked rows that these benches feed and
 the block rows of the crossings configuration. This file is written by scripts/crossings.py
-(`make crossings`), run of 2026-12-22. The step row is locked at 1.8 V and
+(`make crossings`), run of 2026-12-23. The step row is locked at 1.8 V and
 25 C, so at ff_hot_low and ff_cold_high the step bench runs at ff, 1.8 V and 25 C.
 
 | Crossing | Conditions |
@@ -31,10 +31,10 @@ the block rows of the crossings configuration. This file is written by scripts/c
 | control | control and decoder | ff_cold_high | Wrong wordlines raised by the control and decoder: 0 (at most 0), met on the schematic | t_wl_ns=0.75014, t_sae_ns=1.0667, t_wlen_ns=0.40814, t_pcb_ns=0.29052, wl_write_ns=1.5237, wl_read_ns=0.26068, wl_test_ns=10.139, t_wlen_sae_ns=0.65851, pcb_after_wl_ns=0.08956, pcb_before_wl_ns=0.15422, wrong_wl=0, idd_ua=61.724, idd_control_ua=51.601, idd_decoder_ua=10.123 |
 | control | control and decoder | ff_res_high | Wrong wordlines raised by the control and decoder: 0 (at most 0), met on the schematic | t_wl_ns=0.91466, t_sae_ns=1.289, t_wlen_ns=0.49406, t_pcb_ns=0.34614, wl_write_ns=1.9368, wl_read_ns=0.31486, wl_test_ns=10.121, t_wlen_sae_ns=0.79498, pcb_after_wl_ns=0.11363, pcb_before_wl_ns=0.20517, wrong_wl=0, idd_ua=56.355, idd_control_ua=47.074, idd_decoder_ua=9.281 |
 | control | control and decoder | ss_res_low | Wrong wordlines raised by the control and decoder: 0 (at most 0), met on the schematic | t_wl_ns=1.2361, t_sae_ns=1.8867, t_wlen_ns=0.68159, t_pcb_ns=0.46307, wl_write_ns=2.7866, wl_read_ns=0.51454, wl_test_ns=10.26, t_wlen_sae_ns=1.2051, pcb_after_wl_ns=0.14499, pcb_before_wl_ns=0.33476, wrong_wl=0, idd_ua=56.113, idd_control_ua=46.793, idd_decoder_ua=9.3203 |
-| step | ladder, buffers and step generator | ff_hot_low | Test step error against its nominal fraction of VDD, every code and both buffers: 0.097883 mV (at most 8), met on the schematic | err_pg1_mv=0.024061, err_pg2_mv=0.027635, err_pg3_mv=0.038116, err_pg4_mv=0.056285, err_pg5_mv=0.082653, err_pg6_mv=0.076389, err_pg7_mv=0.097883, test_pg_ua=63.302, err_pu1_mv=-0.010463, err_pu1_ones_mv=-0.010463, err_pu2_mv=-0.032943, err_pu2_ones_mv=-0.025896, err_pu3_mv=-0.040042, err_pu3_ones_mv=-0.040019, err_pu4_mv=-0.012998, err_pu4_ones_mv=-0.053568, err_pu5_mv=-0.067415, err_pu5_ones_mv=-0.067096, err_pu6_mv=-0.081073, err_pu6_ones_mv=-0.080818, err_pu7_mv=-0.094678, err_pu7_ones_mv=-0.094678, test_pu_ua=801.93, step_error_mv=0.097883, normal_ua=0.0026445 |
-| step | ladder, buffers and step generator | ff_cold_high | Test step error against its nominal fraction of VDD, every code and both buffers: 0.097883 mV (at most 8), met on the schematic | err_pg1_mv=0.024061, err_pg2_mv=0.027635, err_pg3_mv=0.038116, err_pg4_mv=0.056285, err_pg5_mv=0.082653, err_pg6_mv=0.076389, err_pg7_mv=0.097883, test_pg_ua=63.302, err_pu1_mv=-0.010463, err_pu1_ones_mv=-0.010463, err_pu2_mv=-0.032943, err_pu2_ones_mv=-0.025896, err_pu3_mv=-0.040042, err_pu3_ones_mv=-0.040019, err_pu4_mv=-0.012998, err_pu4_ones_mv=-0.053568, err_pu5_mv=-0.067415, err_pu5_ones_mv=-0.067096, err_pu6_mv=-0.081073, err_pu6_ones_mv=-0.080818, err_pu7_mv=-0.094678, err_pu7_ones_mv=-0.094678, test_pu_ua=801.93, step_error_mv=0.097883, normal_ua=0.0026445 |
-| step | ladder, buffers and step generator | ff_res_high | Test step error against its nominal fraction of VDD, every code and both buffers: 0.083988 mV (at most 8), met on the schematic | err_pg1_mv=0.014571, err_pg2_mv=0.026585, err_pg3_mv=0.036114, err_pg4_mv=0.049205, err_pg5_mv=0.060167, err_pg6_mv=0.071287, err_pg7_mv=0.080776, test_pg_ua=64.817, err_pu1_mv=-0.0089388, err_pu1_ones_mv=-0.0089424, err_pu2_mv=-0.022733, err_pu2_ones_mv=-0.022737, err_pu3_mv=-0.035345, err_pu3_ones_mv=-0.035347, err_pu4_mv=-0.047583, err_pu4_ones_mv=-0.047584, err_pu5_mv=-0.059708, err_pu5_ones_mv=-0.059734, err_pu6_mv=-0.071859, err_pu6_ones_mv=-0.071886, err_pu7_mv=-0.083988, err_pu7_ones_mv=-0.083986, test_pu_ua=713.29, step_error_mv=0.083988, normal_ua=0.0026202 |
-| step | ladder, buffers and step generator | ss_res_low | Test step error against its nominal fraction of VDD, every code and both buffers: 0.25561 mV (at most 8), met on the schematic | err_pg1_mv=0.031824, err_pg2_mv=0.071187, err_pg3_mv=0.10866, err_pg4_mv=0.14559, err_pg5_mv=0.18231, err_pg6_mv=0.21896, err_pg7_mv=0.25561, test_pg_ua=86.429, err_pu1_mv=-0.033557, err_pu1_ones_mv=-0.033466, err_pu2_mv=-0.073793, err_pu2_ones_mv=-0.073694, err_pu3_mv=-0.11174, err_pu3_ones_mv=-0.11215, err_pu4_mv=-0.14976, err_pu4_ones_mv=-0.14447, err_pu5_mv=-0.14587, err_pu5_ones_mv=-0.18718, err_pu6_mv=-0.19513, err_pu6_ones_mv=-0.22465, err_pu7_mv=-0.24713, err_pu7_ones_mv=-0.24713, test_pu_ua=963.51, step_error_mv=0.25561, normal_ua=0.0015329 |
+| step | ladder, buffers and step generator | ff_hot_low | Test step error against its nominal fraction of VDD, every code and both buffers: 0.09556 mV (at most 8), met on the schematic | err_pg1_mv=0.015258, err_pg2_mv=0.030093, err_pg3_mv=0.043633, err_pg4_mv=0.056758, err_pg5_mv=0.069735, err_pg6_mv=0.082657, err_pg7_mv=0.09556, test_pg_ua=72.901, err_pu1_mv=-0.01029, err_pu2_mv=-0.025537, err_pu3_mv=-0.039495, err_pu4_mv=-0.053074, err_pu5_mv=-0.066535, err_pu6_mv=-0.079958, err_pu7_mv=-0.093373, test_pu_ua=801.93, step_error_mv=0.09556, normal_ua=0.0013399 |
+| step | ladder, buffers and step generator | ff_cold_high | Test step error against its nominal fraction of VDD, every code and both buffers: 0.09556 mV (at most 8), met on the schematic | err_pg1_mv=0.015258, err_pg2_mv=0.030093, err_pg3_mv=0.043633, err_pg4_mv=0.056758, err_pg5_mv=0.069735, err_pg6_mv=0.082657, err_pg7_mv=0.09556, test_pg_ua=72.901, err_pu1_mv=-0.01029, err_pu2_mv=-0.025537, err_pu3_mv=-0.039495, err_pu4_mv=-0.053074, err_pu5_mv=-0.066535, err_pu6_mv=-0.079958, err_pu7_mv=-0.093373, test_pu_ua=801.93, step_error_mv=0.09556, normal_ua=0.0013399 |
+| step | ladder, buffers and step generator | ff_res_high | Test step error against its nominal fraction of VDD, every code and both buffers: 0.085289 mV (at most 8), met on the schematic | err_pg1_mv=0.014659, err_pg2_mv=0.027717, err_pg3_mv=0.039626, err_pg4_mv=0.051166, err_pg5_mv=0.062577, err_pg6_mv=0.073942, err_pg7_mv=0.085289, test_pg_ua=64.826, err_pu1_mv=-0.0087417, err_pu2_mv=-0.022323, err_pu3_mv=-0.034708, err_pu4_mv=-0.046747, err_pu5_mv=-0.058682, err_pu6_mv=-0.07059, err_pu7_mv=-0.0825, test_pu_ua=713.28, step_error_mv=0.085289, normal_ua=0.0013398 |
+| step | ladder, buffers and step generator | ss_res_low | Test step error against its nominal fraction of VDD, every code and both buffers: 0.26022 mV (at most 8), met on the schematic | err_pg1_mv=0.032183, err_pg2_mv=0.071886, err_pg3_mv=0.10973, err_pg4_mv=0.14697, err_pg5_mv=0.184, err_pg6_mv=0.22095, err_pg7_mv=0.25786, test_pg_ua=86.428, err_pu1_mv=-0.033265, err_pu2_mv=-0.073113, err_pu3_mv=-0.11113, err_pu4_mv=-0.14859, err_pu5_mv=-0.18586, err_pu6_mv=-0.22306, err_pu7_mv=-0.26022, test_pu_ua=963.5, step_error_mv=0.26022, normal_ua=0.00025452 |
 | loop | step buffers | ff_hot_low | Pass-gate test buffer phase margin, unity gain, real load, worst code: 67.131 deg (at least 45), met on the schematic; Pull-up test buffer phase margin, unity gain, real load, worst code: 61.436 deg (at least 45), met on the schematic; Pass-gate buffer phase margin, worst code: 67.131 deg (at least 45), met on the schematic; Pull-up buffer phase margin, worst code: 61.436 deg (at least 45), met on the schematic; Pass-gate buffer loop gain, worst code: 61.542 dB (at least 60), met on the schematic; Pull-up buffer loop gain, worst code: 62.334 dB (at least 60), met on the schematic | pm_pg1_deg=88.848, gain_pg1_db=61.542, pm_pg7_deg=67.131, gain_pg7_db=98.034, pm_pg_deg=67.131, gain_pg_db=61.542, pm_pu1_deg=84.658, gain_pu1_db=62.334, pm_pu7_deg=61.436, gain_pu7_db=81.856, pm_pu_deg=61.436, gain_pu_db=62.334 |
 | loop | step buffers | ff_cold_high | Pass-gate test buffer phase margin, unity gain, real load, worst code: 47.492 deg (at least 45), met on the schematic; Pull-up test buffer phase margin, unity gain, real load, worst code: 59.614 deg (at least 45), met on the schematic; Pass-gate buffer phase margin, worst code: 47.492 deg (at least 45), met on the schematic; Pull-up buffer phase margin, worst code: 59.614 deg (at least 45), met on the schematic; Pass-gate buffer loop gain, worst code: 81.669 dB (at least 60), met on the schematic; Pull-up buffer loop gain, worst code: 81.025 dB (at least 60), met on the schematic | pm_pg1_deg=95.333, gain_pg1_db=81.669, pm_pg7_deg=47.492, gain_pg7_db=118.12, pm_pg_deg=47.492, gain_pg_db=81.669, pm_pu1_deg=79.188, gain_pu1_db=81.025, pm_pu7_deg=59.614, gain_pu7_db=94.482, pm_pu_deg=59.614, gain_pu_db=81.025 |
 | loop | step buffers | ff_res_high | Pass-gate test buffer phase margin, unity gain, real load, worst code: 69.785 deg (at least 45), met on the schematic; Pull-up test buffer phase margin, unity gain, real load, worst code: 65.905 deg (at least 45), met on the schematic; Pass-gate buffer phase margin, worst code: 69.785 deg (at least 45), met on the schematic; Pull-up buffer phase margin, worst code: 65.905 deg (at least 45), met on the schematic; Pass-gate buffer loop gain, worst code: 75.572 dB (at least 60), met on the schematic; Pull-up buffer loop gain, worst code: 74.113 dB (at least 60), met on the schematic | pm_pg1_deg=92.643, gain_pg1_db=75.572, pm_pg7_deg=69.785, gain_pg7_db=112.47, pm_pg_deg=69.785, gain_pg_db=75.572, pm_pu1_deg=83.539, gain_pu1_db=74.113, pm_pu7_deg=65.905, gain_pu7_db=89.755, pm_pu_deg=65.905, gain_pu_db=74.113 |
