@@ -167,8 +167,8 @@ alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = 0
 alter vdata dc = 0
-tran 10n 4u
-meas tran isupply avg i(vsg) from=3u to=4u
+tran 10n 1u
+meas tran isupply avg i(vsg) from=0.5u to=1u
 let normal = -1e6*isupply
 echo "normal_ua = $&normal"
 .endc

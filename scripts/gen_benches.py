@@ -89,8 +89,10 @@ ACCESS_WORDS = ((0b10110, 0x35), (0b01001, 0xCA))
 
 
 def access_accesses():
+    """Two writes, then three reads that each flip every bit of DOUT. The first write
+    takes the first edge, 3 ns after the supply ramp."""
     (first, one), (second, two) = ACCESS_WORDS
-    return [idle(), Access(True, first, one), Access(True, second, two),
+    return [Access(True, first, one), Access(True, second, two),
             Access(False, first, one), Access(False, second, two), Access(False, first, one)]
 
 
@@ -135,8 +137,11 @@ def pwl(points):
     return text
 
 
-def sources(accesses, rng, tail_cycles=2):
-    """PWL sources for every input, as the lines of a deck."""
+def sources(accesses, rng, tail_cycles=2, deselect=False):
+    """PWL sources for every input, as the lines of a deck.
+
+    With deselect, CE falls for the tail cycles and the other pins hold, so
+    the edge that captures the last read starts no access of its own."""
     waves = {pin: [(0.0, 0)] for pin in PIN_ORDER}
     stop = edge_time(len(accesses) + tail_cycles)
     for cycle, access in enumerate(accesses):
@@ -145,6 +150,9 @@ def sources(accesses, rng, tail_cycles=2):
             last = waves[pin][-1][1]
             if level != last:
                 waves[pin] += [(moment, last), (moment + EDGE, level)]
+    if deselect and waves["CE"][-1][1] == 1:
+        moment = change_time(len(accesses))
+        waves["CE"] += [(moment, 1), (moment + EDGE, 0)]
     for cycle in range(len(accesses) + tail_cycles):
         rise = edge_time(cycle)
         waves["CLK"] += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
@@ -227,13 +235,13 @@ def pattern():
 def access():
     rng = random.Random(SEED + 1)
     accesses = access_accesses()
-    stimulus, _ = sources(accesses, rng, tail_cycles=1)
+    stimulus, _ = sources(accesses, rng, tail_cycles=1, deselect=True)
     stop = last_capture(accesses)
     lines = header("PEAT access: clock to data out on reads that flip every bit", "access")
     lines += [f"VDD VDD 0 {POWER_UP}", *macro(), *capture_flops(), *stimulus, "", ACCESS_OPTIONS, "",
               ".control", *save(*OUTPUTS, *SENSE_NODES), f"tran 0.01n {stop:.1f}n 0 0.5n uic",
               *error_count(accesses, "read_errors"), "let t_access_ns = 0"]
-    for cycle in (4, 5):
+    for cycle in (3, 4):
         edge = edge_time(cycle)
         lines.append(f"meas tran clock_c{cycle} when v(CLK)=$&half rise=1 from={edge - 1:.3f}n to={edge + 1:.3f}n")
         for n in range(BITS):
@@ -487,9 +495,10 @@ def screen():
     release = "xdut.xcore.xstepgen.release"
     lines += ["", ".csparam kpg = {k_pg}", ".csparam kpu = {k_pu}", "", ".control",
               *save(*OUTPUTS, "v(xdut.xcore.VWL)", "v(xdut.xcore.VBLL)", f"v({release})"),
-              # A 20 ns step moved the settle times by 7 ns, the overshoot by 0.14 mV and
-              # the rail error by 0.01 mV against 10 ns (tt); 361 against 475 s, not run side by side.
-              f"tran 20n {stop_us * 1e3:.0f}n 0 20n uic"]
+              # Steps of up to 50 ns moved the settle times by at most 19 ns, the overshoot by
+              # 0.30 mV and the rail error by 0.1 uV against 20 ns at tt, for a fifth fewer
+              # iterations (23,186 against 29,511, run side by side).
+              f"tran 20n {stop_us * 1e3:.0f}n 0 50n uic"]
 
     # READ CHECKS
     lines += ["meas tran supply_level avg v(VDD) from=0.1u to=0.4u", "let half = supply_level / 2",
@@ -546,9 +555,10 @@ FINE_BELOW = 0.003      # V
 SWEEP_STEP = "5n"       # largest time step of the sweeps
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
 # The step generator holds code 0 and its header or footer for about 4 us after the
-# mode is entered, then steps to the code, and settles to 2 mV by 6.5 us at the slow corners.
-TEST_START = 7500.0     # ns, test rail settled after entering its mode
-LEVEL_TIME = 8000.0     # ns, write path and pull-up rail settled after the entry sequence
+# mode is entered, then steps to the code. At 25 C both rails and the low bitline were
+# within 10 uV of their 8 us levels by 5.5 us at ss_cold, fs_cold and sf_hot.
+TEST_START = 6500.0     # ns, test rail settled after entering its mode
+LEVEL_TIME = 6500.0     # ns, write path and pull-up rail settled after the entry sequence
 # At code 0 the footer holds VBLL from the start and nothing steps, so the write path
 # has only its own settling to do: 3 us gave the levels of 8 us within 2 uV at
 # fs_cold, sf_hot and ss_cold.
