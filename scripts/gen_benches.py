@@ -554,14 +554,12 @@ FINE_ABOVE = 0.015      # V, window above the coarse flip level
 FINE_BELOW = 0.003      # V
 SWEEP_STEP = "5n"       # largest time step of the sweeps
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
-# The step generator holds code 0 and its header or footer for about 4 us after the
-# mode is entered, then steps to the code. At 25 C both rails and the low bitline were
-# within 10 uV of their 8 us levels by 5.5 us at ss_cold, fs_cold and sf_hot.
-TEST_START = 6500.0     # ns, test rail settled after entering its mode
-LEVEL_TIME = 6500.0     # ns, write path and pull-up rail settled after the entry sequence
-# At code 0 the footer holds VBLL from the start and nothing steps, so the write path
-# has only its own settling to do: 3 us gave the levels of 8 us within 2 uV at
-# fs_cold, sf_hot and ss_cold.
+# The entry sequencer's two timing capacitors start charged (state_ic), so a test mode
+# releases its rail and steps at once instead of after about 4 us. The rail dips while
+# the buffer comes up, which the real entry avoids and the screen bench covers, and is
+# settled by 1.5 us at fs_cold (25 C).
+TEST_START = 3000.0     # ns, test rail settled after entering its mode
+LEVEL_TIME = 3000.0     # ns, write path and pull-up rail settled
 LEVEL_TIME_CODE0 = 3000.0  # ns
 # Pass-gate threshold shift of the marginal cell, chosen at tt so that its
 # normal margin at -40 C lies near zero.
@@ -633,7 +631,8 @@ def margin_sweep(tag, start, hold_levels=False):
 
 
 def state_ic():
-    """A checkerboard in every cell but the measured ones, which hold a 1."""
+    """A checkerboard in every cell but the measured ones, which hold a 1, and the
+    entry sequencer's timing capacitors charged."""
     lines = []
     for row in range(16):
         values = []
@@ -644,6 +643,7 @@ def state_ic():
         lines.append(".ic " + " ".join(values[:8]))
         lines.append(".ic " + " ".join(values[8:]))
     lines.append(".ic v(xmarginal.q)={vdd} v(xmarginal.qb)=0")
+    lines.append(".ic v(xstepgen.q1)={vdd} v(xstepgen.q2)={vdd}")
     return lines
 
 
