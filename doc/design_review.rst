@@ -297,9 +297,19 @@ the bench and corner, and the figures it gave are in the README.
        10 ns, each shown at tt to move no figure by more than 0.5 mV or 1 %
        on the same netlist (the tracking step at its three corners too).
        CI on a fresh clone of commit 4c9af40 then took 180.9 CPU-minutes
-       and 28.7 minutes here, still 0.9 CPU-minutes over the budget, so that
-       item stays open (pattern 94.9, access 42.1, step 16.6, tracking 14.2
-       and screen 5.8 CPU-minutes).
+       and 28.7 minutes here, still 0.9 CPU-minutes over the budget (pattern
+       94.9, access 42.1, step 16.6, tracking 14.2 and screen 5.8
+       CPU-minutes). The access bench then lost its idle cycle before the
+       first write and deselects the macro after the last read, the tracking
+       bench starts each test mode already stepped (its entry sequencer's
+       timing capacitors charged) and sweeps after 3 us, the screen takes a
+       50 ns step and the step bench a 1 us normal-mode transient. By
+       iteration counts that is 11 % less for access at tt, 30 % less for
+       tracking at fs_cold and 21 % less for the screen, with every figure
+       within 1 % or 0.3 mV at the corners run. CI on a fresh clone of
+       commit 3640e41 took 200.6 CPU-minutes and 31.3 minutes on a slower
+       host (the unchanged pattern bench took 109.8 against 94.9
+       CPU-minutes), so the item stays open.
      - CI's CPU table in the closing note of the issue.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline

@@ -37,14 +37,15 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 
 ## Results
 
-The figures below are from the CI run of 22 December 2026 on a fresh clone of
-commit 4c9af40 (`bash .ci/run`, which calls `make test`). Every bench that
+The figures below are from the CI run of 23 December 2026 on a fresh clone of
+commit 3640e41 (`bash .ci/run`, which calls `make test`). Every bench that
 holds the array simulated the extracted array (the drawn layout with its wire
 capacitance), and the periphery is the schematic. The right-hand column is the
 same tree with the schematic array, which carries no wire capacitance at all
 (`signoff sim signoff/peat.toml pattern access tracking step screen supply standby loop read_snm --schematic --samples 0 -j 5 --out build/signoff/schematic`
-on commit cb681ae, whose circuits are those of 4c9af40; its screen bench
-took a 10 ns step). Mismatch rows were not run on the schematic array.
+on commit cb681ae, whose circuits are those of 3640e41; its access bench
+still had an idle cycle before the first write, its screen bench took a 10 ns
+step, and its tracking bench waited out the real test-mode entry). Mismatch rows were not run on the schematic array.
 Benches that hold no array (read SNM, step, loop, screen) give the same figure
 in both columns.
 
@@ -53,7 +54,7 @@ in both columns.
 | Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) | 0 at all five corners |
 | Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt | 3.17 ns (ss_cold), 1.90 ns at tt |
 | Read errors, access bench and 20 mismatch samples | 0 | 0 | 0 (nominal corners only) |
-| Split at SAE, access bench | at least 100 mV (plan) | 419 mV (ss_cold); 410 mV worst of 20 samples (fs_cold) | 330 mV (sf_hot) |
+| Split at SAE, access bench | at least 100 mV (plan) | 418 mV (ss_cold); 409 mV worst of 20 samples (fs_cold) | 330 mV (sf_hot) |
 | Read SNM | at least 120 mV | 226.6 mV (sf_hot) | same bench |
 | Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) | same bench |
 | Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) | same bench |
@@ -65,8 +66,8 @@ in both columns.
 | Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) | 1.07 uA |
 | Screen errors, both modes, weak cells caught | 0, 2 | 0, 2 (tt) | same bench |
 | Test rail against its nominal level | at most 2 mV | 0.16 mV (tt) | 0.15 mV (10 ns step) |
-| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.64 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
-| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.10 mV (ss_cold) | 6.24 mV (ss_cold) |
+| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
+| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.17 mV (ss_cold) | 6.24 mV (ss_cold) |
 | Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt | no wires |
 | Yield model agreement, overscreen | 15 mV, 2 % | not built | not built |
 | March C- controller, bench, flow | | not built | not built |
@@ -82,9 +83,9 @@ reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense
 0.25 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
 decoder 0.09 uA.
 
-On entering a test mode the rail passes its final level by 0 mV (pass-gate)
-and 0.18 mV (pull-up) and settles to 2 mV in 4.57 and 4.69 us at tt (screen
-bench, 20 ns step). At code 7 the pass-gate rail passes its level by 20.7 mV at
+On entering a test mode the rail passes its final level by 0.01 mV (pass-gate)
+and 0.47 mV (pull-up) and settles to 2 mV in 4.57 and 4.67 us at tt (screen
+bench, 50 ns step). At code 7 the pass-gate rail passes its level by 20.7 mV at
 ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
 
 The tracking bench was also run with 20 mismatch samples at tt outside CI,
@@ -189,9 +190,15 @@ point. A cell near its flip point slows down, so a 1 mV/ns ramp reads about
 7 mV below a DC sweep. The benches therefore find each cell's flip with that
 coarse ramp and sweep again from 15 mV above to 3 mV below it at 0.025 mV/ns.
 On the bitcell bench netlist at tt the fine sweep reads 0.6 mV below the DC
-sweep (871.30 against 871.92 mV at 25 C). In a test mode the sweep starts
-7.5 us after the mode is entered, so that the step generator has stepped and
-settled.
+sweep (871.30 against 871.92 mV at 25 C). In a test mode the benches start
+with the entry sequencer's two timing capacitors charged, so the step generator
+releases its rail and steps at once rather than after about 4 us, and the sweep
+starts 3 us later. The rail dips while its buffer comes up, which the real entry
+avoids, and has settled by 1.5 us at fs_cold (hand run of the tracking deck).
+Against the real entry with a 6.5 us wait, no margin or level moved by more
+than 0.17 mV at fs_cold, sf_hot and ss_cold (`signoff sim signoff/peat.toml
+tracking` on commits a4df0e7 and 3640e41). The screen bench runs the real
+entry.
 
 The pull-up margin is WM_N(25 C) - [V_low(k) - V_low(0)], with V_low taken
 while the other seven bits are written and the measured cell is held at its
@@ -226,8 +233,8 @@ reads (one line swings on a read, none on a write) and precharging the sense
 nodes from PCB cut the supply at tt from 101.8 to 96.1 uA (supply bench with
 the schematic periphery and the extracted array; the same in the CI run above).
 
-The split at SAE is 584 mV at tt, 419 mV at ss_cold and 534 mV at fs_cold, and
-410 mV in the worst of ten mismatch samples at fs_cold (access bench, CI run
+The split at SAE is 584 mV at tt, 418 mV at ss_cold and 529 mV at fs_cold, and
+409 mV in the worst of ten mismatch samples at fs_cold (access bench, CI run
 above). The bitline still swings further after SAE, because a cell pulls its
 bitline at about 5 mV/ps at tt and the wordline needs about 300 ps to fall
 after DET.

@@ -88,7 +88,7 @@ screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
 
 ## Measured figures
 
-The figures come from the CI run of 22 December 2026 on a fresh clone of commit 4c9af40
+The figures come from the CI run of 23 December 2026 on a fresh clone of commit 3640e41
 (`signoff run signoff/peat.toml`), with the extracted array in every
 testbench that holds it, unless another run is named.
 
@@ -96,7 +96,7 @@ testbench that holds it, unless another run is named.
 |---|---|---|---|
 | Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
 | Clock to valid DOUT | tt | 2.15 ns | access, tt |
-| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 419 mV, 410 mV | access |
+| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
 | Pattern bit errors | every corner | 0 | pattern, five corners |
 | Supply current, alternating write and read at 50 MHz | tt | 96.1 uA | supply, tt |
 | Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
@@ -106,8 +106,8 @@ testbench that holds it, unless another run is named.
 | Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
 | Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
 | DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
-| Test rail overshoot on entry, codes in use | tt | 0 and 0.18 mV | screen, tt |
-| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.57 and 4.69 us | screen, tt |
+| Test rail overshoot on entry, codes in use | tt | 0.01 and 0.47 mV | screen, tt |
+| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.57 and 4.67 us | screen, tt |
 | Test rail settling to 2 mV, code 7 | sf_hot (slowest) | 6.5 us | hand runs on the step bench loads |
 | Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.16 mV | screen, tt |
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt (hand run) |
