@@ -210,9 +210,11 @@ the bench and corner, and the figures it gave are in the README.
        where the 0 must fail. screen_errors counts every bit that differs from
        its expected value, and weak_caught counts the two expected failures.
        The rail is judged against VDD(1 - k/96) or k VDD/96. A cell with this
-       shift also reads a 0 wrongly with the replica timing (13 mV at SAE), so
-       the bench lifts the shift on read cycles and the source is not DC
-       throughout. That read failure is listed as open.
+       shift also reads a 0 wrongly with the replica timing (13 mV at SAE
+       with the first read switching, and still wrong with the present one
+       in a hand run of the screen bench), so the bench lifts the shift on
+       read cycles and the source is not DC throughout. That read failure is
+       listed as open.
      - screen bench at tt (rows screen_errors and screen_rail).
    * - 21
      - The tracking and codes benches never drove PCB, so the precharge and
