@@ -89,8 +89,8 @@ ACCESS_WORDS = ((0b10110, 0x35), (0b01001, 0xCA))
 
 
 def access_accesses():
-    """Two writes, then three reads that each flip every bit of DOUT. The first write
-    takes the first edge, 3 ns after the supply ramp."""
+    """Two writes, then three reads. The second and third read each flip every bit of
+    DOUT. The first write takes the first edge, 3 ns after the supply ramp."""
     (first, one), (second, two) = ACCESS_WORDS
     return [Access(True, first, one), Access(True, second, two),
             Access(False, first, one), Access(False, second, two), Access(False, first, one)]
@@ -556,11 +556,11 @@ SWEEP_STEP = "5n"       # largest time step of the sweeps
 NORMAL_START = 100.0    # ns, rails up from the supply ramp
 # The entry sequencer's two timing capacitors start charged (state_ic), so a test mode
 # releases its rail and steps at once instead of after about 4 us. The rail dips while
-# the buffer comes up, which the real entry avoids and the screen bench covers, and is
-# settled by 1.5 us at fs_cold (25 C).
+# the buffer comes up, which the real entry avoids and the screen bench covers. It is
+# settled by 1.5 us at fs_cold (25 C), and at 3 us VWL, VBLL and the low bitline at
+# codes 0 and k matched their levels after the real entry at fs_cold, sf_hot and ss_cold.
 TEST_START = 3000.0     # ns, test rail settled after entering its mode
 LEVEL_TIME = 3000.0     # ns, write path and pull-up rail settled
-LEVEL_TIME_CODE0 = 3000.0  # ns
 # Pass-gate threshold shift of the marginal cell, chosen at tt so that its
 # normal margin at -40 C lies near zero.
 MARGINAL_SHIFT = 0.99   # V
@@ -673,7 +673,7 @@ def pull_up_levels(codes, tag_of):
     lines = []
     for code in codes:
         tag = tag_of(code)
-        level_time = LEVEL_TIME_CODE0 if code == 0 else LEVEL_TIME
+        level_time = LEVEL_TIME
         lines += set_code(code) + [f"tran 10n {level_time:.0f}n uic",
                                    f"meas tran vlow_{tag}_v avg v(BL0) from={level_time - 100:.0f}n to={level_time:.0f}n",
                                    f"meas tran vbll_{tag}_v avg v(VBLL) from={level_time - 100:.0f}n to={level_time:.0f}n",

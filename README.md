@@ -89,7 +89,7 @@ bench, 50 ns step). At code 7 the pass-gate rail passes its level by 20.7 mV at
 ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
 
 The tracking bench was also run with 20 mismatch samples at tt outside CI,
-on this tree with its 5 ns sweep step
+on the tree of 22 December, with its 5 ns sweep step and the real test-mode entry
 (`signoff sim signoff/peat.toml tracking --corner tt --samples 20 -j 3 --out build/signoff/tracking_mc`,
 22 December 2026). track_pg is 6.53 +- 1.18 mV (4.63 to 8.83 mV), set by the
 marginal cell in every sample. track_pu is 10.05 +- 8.33 mV (4.68 to
@@ -194,7 +194,8 @@ sweep (871.30 against 871.92 mV at 25 C). In a test mode the benches start
 with the entry sequencer's two timing capacitors charged, so the step generator
 releases its rail and steps at once rather than after about 4 us, and the sweep
 starts 3 us later. The rail dips while its buffer comes up, which the real entry
-avoids, and has settled by 1.5 us at fs_cold (hand run of the tracking deck).
+avoids, and has settled by 1.5 us at fs_cold (hand run of the tracking deck);
+VWL at 2.99 us matches its level after the real entry at all three corners.
 Against the real entry with a 6.5 us wait, no margin or level moved by more
 than 0.17 mV at fs_cold, sf_hot and ss_cold (`signoff sim signoff/peat.toml
 tracking` on commits a4df0e7 and 3640e41). The screen bench runs the real
