@@ -311,7 +311,11 @@ the bench and corner, and the figures it gave are in the README.
        within 1 % or 0.3 mV at the corners run. CI on a fresh clone of
        commit 3640e41 took 200.6 CPU-minutes and 31.3 minutes on a slower
        host (the unchanged pattern bench took 109.8 against 94.9
-       CPU-minutes), so the item stays open.
+       CPU-minutes). On commit 9e56662, with the same decks, it took 171.2
+       CPU-minutes and 25.9 minutes (pattern 96.1, access 37.3, step 15.9,
+       tracking 11.1, screen 4.0 and supply 2.8 CPU-minutes). That meets
+       the budget with 5 % to spare, not the aim of 150, and a host as slow
+       as the first run's would exceed it again.
      - CI's CPU table in the closing note of the issue.
    * - 28
      - The codes were chosen on the nominal cell, which flips with its bitline

@@ -38,7 +38,8 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 ## Results
 
 The figures below are from the CI run of 23 December 2026 on a fresh clone of
-commit 3640e41 (`bash .ci/run`, which calls `make test`). Every bench that
+commit 9e56662 (`bash .ci/run`, which calls `make test`); the run on commit
+3640e41, whose decks are the same, gave the same figures. Every bench that
 holds the array simulated the extracted array (the drawn layout with its wire
 capacitance), and the periphery is the schematic. The right-hand column is the
 same tree with the schematic array, which carries no wire capacitance at all

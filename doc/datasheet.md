@@ -88,7 +88,7 @@ screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
 
 ## Measured figures
 
-The figures come from the CI run of 23 December 2026 on a fresh clone of commit 3640e41
+The figures come from the CI run of 23 December 2026 on a fresh clone of commit 9e56662
 (`signoff run signoff/peat.toml`), with the extracted array in every
 testbench that holds it, unless another run is named.
 

@@ -59,5 +59,5 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - Hand runs of decks copied out of signoff's run folders, without signoff's start-up file (`set ngbehavior=hsa`), spent 180 s expanding the macro instead of 7 s and gave other figures (the step bench's worst error at tt, sample 1, read 1.59 against 0.82 mV). Hand runs now point SPICE_USERINIT_DIR at the .spiceinit that signoff writes.
 - Each of the step bench's 22 operating points starts cold, fails plain Newton with the loop closed, and took about 2.5 s in gmin stepping. Starting each code from the last through a DC sweep of a coded source fell into gmin stepping at every point and moved the levels by up to 0.6 mV. Source stepping (`gminsteps=0`) matched gmin stepping at tt, sample 1, but in the CI run of commit 2ad3071 it failed in 5 of 25 runs and ngspice fell back to its transient operating point, which signoff flagged. Rerun by hand at ff_hot, that fallback gave 0.18 mV against 0.11 mV with gmin stepping, and 0.53 and 1.33 mV with 10 gmin steps or 20 source steps, so an operating point reached that way may not be settled. Source stepping was dropped. The bench now goes straight to gmin stepping (`noopiter`, same figures at every corner), and the pull-up test writes a word of four zeros and four ones, so that each operating point loads VBLL through both bitline sides and 7 operating points replace 14.
 - Most of a tracking run was spent in the 7.5 us entry of each test mode at a 2 ns step, twice a mode. A 5 ns step moved no margin or tracking figure by more than 0.5 mV at tt and 0.2 mV at fs_cold, sf_hot and ss_cold, and cut the run by about 40 %; a 10 ns step moved the 25 C margin by 26 mV and was not taken.
-- CI on a fresh clone took 180.9 and then 186.2 CPU-minutes on two runs of the same circuits, over its 180. Iteration counts (`rusage`) on hand runs showed where the time went. The access bench spent a tenth of its run on an idle cycle before the first write and on a read that the edge capturing the last read started, and the tracking bench spent most of each test-mode transient waiting out the step generator's 4 us entry, twice a mode, at a 5 ns step. The access bench now writes at the first edge and deselects the macro after the last read (6,235 against 6,981 iterations at tt), and the tracking bench starts with the entry sequencer's timing capacitors charged (15,345 against 21,887 at fs_cold). Tried and not taken: trtol 1.5 and 2 in the access bench (the fs_cold split moved by 1.5 % and the fs_cold access time by 1.0 %), TMAX 1 ns there (2.7 % fewer iterations), TMAX 5 ns in the pattern (0.4 %), gminfactor 2 and node sets on the rails in the step bench (1.8 % fewer and none), itl4 from 5 to 100 (no change), and input sources as B-source PWLs without breakpoints, which merged the hold-time input changes into the clock edge and gave 12 read errors. The next CI then took 200.6 CPU-minutes on a host that ran the unchanged pattern 16 % slower, so the budget is still open.
+- CI on a fresh clone took 180.9 and then 186.2 CPU-minutes on two runs of the same circuits, over its 180. Iteration counts (`rusage`) on hand runs showed where the time went. The access bench spent a tenth of its run on an idle cycle before the first write and on a read that the edge capturing the last read started, and the tracking bench spent most of each test-mode transient waiting out the step generator's 4 us entry, twice a mode, at a 5 ns step. The access bench now writes at the first edge and deselects the macro after the last read (6,235 against 6,981 iterations at tt), and the tracking bench starts with the entry sequencer's timing capacitors charged (15,345 against 21,887 at fs_cold). Tried and not taken: trtol 1.5 and 2 in the access bench (the fs_cold split moved by 1.5 % and the fs_cold access time by 1.0 %), TMAX 1 ns there (2.7 % fewer iterations), TMAX 5 ns in the pattern (0.4 %), gminfactor 2 and node sets on the rails in the step bench (1.8 % fewer and none), itl4 from 5 to 100 (no change), and input sources as B-source PWLs without breakpoints, which merged the hold-time input changes into the clock edge and gave 12 read errors. The next CI then took 200.6 CPU-minutes on a host that ran the unchanged pattern 16 % slower, and a later one with the same decks 171.2 CPU-minutes and 25.9 minutes.
 - Holding the tracking bench's entry sequencer stepped through a 1 Ohm resistor from its timing capacitors to VDD, switched by `alter` between analyses, stopped the transient at 0.7 ns with "timestep too small" on a body node of the step generator, and through 1 kOhm it ran past five minutes without finishing. The capacitors now start charged by `.ic`, which acts in every analysis, so the normal-mode sweeps see the sequencer reset in their first nanoseconds. Their margins moved by at most 0.17 mV.
