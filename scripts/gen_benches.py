@@ -354,14 +354,31 @@ WEAK_SHIFT = 1.02       # V
 SHIFT_EDGE = 0.05       # us, ramp of the shift, in the clock's low phase
 WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 
+# Good cells pay for the harsher codes. Each sits a few millivolts of -40 C margin
+# above its mode's guard window, so it writes at -40 C and must also write in its own
+# test mode, and a screen that rejects it counts as a screen error. A real write sees
+# the write path's own drop at code 0 (6.6 mV for a cell that flips near 0 V, codes run
+# at tt) at both temperatures, so the shifts put WM_N(-40 C) about 5 mV above that drop
+# plus the window (9.1 mV pass-gate, 13.8 mV pull-up), at about 1 mV of margin a mV of shift.
+GOOD_SHIFTS = {"pg": 0.978, "pu": 0.973}        # V
+GOOD_CELLS = {"pg": (17, 2, 0x3C, 0xC3), "pu": (10, 3, 0x4B, 0xB4)}
 
-def weak_cell(shift_wave):
-    points = " ".join(f"{time * 1e3:.0f}n {level:.2f}" for time, level in shift_wave)
-    return [".subckt weak_cell BL BLB WL VDD VSS",
+
+def shifted_cell(name, level, shift_wave):
+    """A bitcell whose pass gate on BL has its threshold raised by level, except while the wave is 0."""
+    points = " ".join(f"{time * 1e3:.0f}n {level * on:.3f}" for time, on in shift_wave)
+    return [f".subckt {name} BL BLB WL VDD VSS",
             "XTRUE QB Q BL GATE VDD VSS peat_halfcell",
             f"VSHIFT WL GATE PWL({points})",
             "XCOMP Q QB BLB WL VDD VSS peat_halfcell",
-            ".ends weak_cell"]
+            f".ends {name}"]
+
+
+def shifted_cells():
+    """Every cell type of the screen array, with its name and place."""
+    cells = [("weak_cell", WEAK_SHIFT, address, bit) for address, bit, _, _ in WEAK_CELLS.values()]
+    cells += [(f"good_{mode}_cell", GOOD_SHIFTS[mode], address, bit) for mode, (address, bit, _, _) in GOOD_CELLS.items()]
+    return cells
 
 
 # The drawn array replaces any subcircuit named peat_array in a deck, so the bench
@@ -372,12 +389,13 @@ SCREEN_REPLICA_WIRES = {"RBL": 10.8e-15, "RWL": 7.9e-15}
 
 
 def screen_array():
-    """The macro's array with the weak cells in place of two of its cells."""
+    """The macro's array with the weak and good cells in place of four of its cells."""
     text = gen_array.netlist().replace("peat_array", "screen_array")
-    for address, bit, _, _ in WEAK_CELLS.values():
+    for name, _, address, bit in shifted_cells():
         row, column = address >> 1, 2 * bit + (address & 1)
         cell = f"XCELL_{row}_{column} BL{column} BLB{column} WL{row} VDD VSS "
-        text = text.replace(cell + "peat_bitcell", cell + "weak_cell")
+        assert cell + "peat_bitcell" in text
+        text = text.replace(cell + "peat_bitcell", cell + name)
     lines = text.splitlines()
     end = max(n for n, line in enumerate(lines) if line.startswith(".ends"))
     wires = ["* WIRES"]
@@ -402,34 +420,39 @@ class Check:
     expected: int
     weak_bit: int = -1  # bit of a weak cell whose write is expected to fail
     written: int = 0
+    good_bit: int = -1  # bit of a good cell whose test-mode 0 must be written
 
 
 def reference_accesses():
-    """Each weak cell takes a 1 and then the weak 0 at code 0."""
-    accesses = []
-    for address, _, one, _ in WEAK_CELLS.values():
-        accesses.append(Access(True, address, one))
-    for address, _, _, zero in WEAK_CELLS.values():
-        accesses.append(Access(True, address, zero))
-    for address, _, _, zero in WEAK_CELLS.values():
-        accesses.append(Access(False, address, zero))
+    """Each weak and good cell takes a 1 and then the weak 0 at code 0."""
+    cells = list(WEAK_CELLS.values()) + list(GOOD_CELLS.values())
+    accesses = [Access(True, address, one) for address, _, one, _ in cells]
+    accesses += [Access(True, address, zero) for address, _, _, zero in cells]
+    accesses += [Access(False, address, zero) for address, _, _, zero in cells]
     return accesses + [idle()]
 
 
 def test_accesses(mode):
-    """Nominal words both ways, then the weak cell of the mode: a 1 that holds and a 0 that fails."""
+    """Nominal words both ways, the weak cell of the mode with a 1 that holds and a 0 that
+    fails, and the good cell of the mode, whose 0 must be written.
+
+    The good cell's read follows the weak cell's, whose word has a 1 in the good bit,
+    so a read that never fires leaves that bit wrong."""
     address, bit, one, zero = WEAK_CELLS[mode]
+    good, _, good_one, good_zero = GOOD_CELLS[mode]
     (first, first_a, first_b), (second, second_a, second_b) = NOMINAL_WORDS
     accesses = [Access(True, first, first_a), Access(True, second, second_a), Access(True, address, one),
+                Access(True, good, good_one),
                 Access(False, first, first_a), Access(False, second, second_a),
                 Access(True, first, first_b), Access(True, second, second_b), Access(True, address, zero),
+                Access(True, good, good_zero),
                 Access(False, second, second_b), Access(False, first, first_b),
-                Access(False, address, zero | (1 << bit)), idle()]
+                Access(False, address, zero | (1 << bit)), Access(False, good, good_zero), idle()]
     return accesses, (address, bit, zero)
 
 
 def screen():
-    """The weak cells at code 0, then both test modes at the fixed codes, all at the test clock."""
+    """The weak and good cells at code 0, then both test modes at the fixed codes, all at the test clock."""
     rng = random.Random(SEED + 4)
     waves = {pin: [(0.0, "0")] for pin in PIN_ORDER + list(TEST_PINS)}
 
@@ -439,14 +462,14 @@ def screen():
             waves[pin] += [(moment_us * 1e3, last), (moment_us * 1e3 + EDGE, level)]
 
     checks = []
-    shift_wave = [(0.0, WEAK_SHIFT)]
+    shift_wave = [(0.0, 1)]
 
-    def clock(accesses, first_edge, weak=None):
+    def clock(accesses, first_edge, weak=None, good=None):
         for cycle, access in enumerate(accesses):
             edge = first_edge + cycle * TEST_PERIOD
             for name, level in levels(access, rng).items():
                 step(name, edge - TEST_PERIOD / 2, str(level))
-            shift = 0.0 if access.enable and not access.write else WEAK_SHIFT
+            shift = 0 if access.enable and not access.write else 1
             if shift != shift_wave[-1][1]:
                 moment = edge - TEST_PERIOD / 4
                 shift_wave.extend([(moment, shift_wave[-1][1]), (moment + SHIFT_EDGE, shift)])
@@ -456,6 +479,8 @@ def screen():
                 check = Check(edge + TEST_PERIOD, access.word)
                 if weak and access.address == weak[0]:
                     check.weak_bit, check.written = weak[1], (weak[2] >> weak[1]) & 1
+                if good and access.address == good[0]:
+                    check.good_bit = good[1]
                 checks.append(check)
         return first_edge + len(accesses) * TEST_PERIOD
 
@@ -473,7 +498,7 @@ def screen():
         accesses, weak = test_accesses(mode)
         first_edge = begin + SETTLE_WINDOW
         entries.append((mode, begin, first_edge, len(accesses)))
-        end = clock(accesses, first_edge, weak) + 0.5
+        end = clock(accesses, first_edge, weak, GOOD_CELLS[mode]) + 0.5
         step(pin, end, "0")
         for bit in ("TCODE2", "TCODE1", "TCODE0"):
             step(bit, end, "0")
@@ -485,7 +510,10 @@ def screen():
     for name in ("peat_array", "peat_core", "peat_macro"):
         lines.remove(f".include ../cells/{name}.spice")
     lines.insert(2, ".include screen_codes.sp")
-    lines += ["* ARRAY WITH WEAK CELLS", *weak_cell(shift_wave), *screen_array(), "", *screen_body(), ""]
+    lines += ["* ARRAY WITH WEAK AND GOOD CELLS"]
+    for name, level in [("weak_cell", WEAK_SHIFT)] + [(f"good_{mode}_cell", GOOD_SHIFTS[mode]) for mode in GOOD_CELLS]:
+        lines += shifted_cell(name, level, shift_wave)
+    lines += [*screen_array(), "", *screen_body(), ""]
     dut = [line.replace("peat_macro", "screen_macro") for line in macro(" ".join(TEST_PINS))]
     lines += [f"VDD VDD 0 {POWER_UP}", *dut, *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
     for pin in PIN_ORDER + list(TEST_PINS):
@@ -502,7 +530,7 @@ def screen():
 
     # READ CHECKS
     lines += ["meas tran supply_level avg v(VDD) from=0.1u to=0.4u", "let half = supply_level / 2",
-              "let screen_errors = 0", "let weak_caught = 0"]
+              "let screen_errors = 0", "let weak_caught = 0", "let good_written = 0"]
     for index, check in enumerate(checks):
         for n in range(BITS):
             name = f"q_r{index}_b{n}"
@@ -510,6 +538,8 @@ def screen():
             lines.append(f"let screen_errors = screen_errors + (({name} gt half) ne {(check.expected >> n) & 1})")
             if n == check.weak_bit:
                 lines.append(f"let weak_caught = weak_caught + (({name} gt half) ne {check.written})")
+            if n == check.good_bit:
+                lines.append(f"let good_written = good_written + ({name} lt half)")
 
     # ENTRY AND RAIL
     # Overshoot is how far the rail passes its final level after the header or footer is
@@ -537,7 +567,7 @@ def screen():
             late = first_edge + cycle * TEST_PERIOD + TEST_PERIOD / 2 - 0.05
             lines.append(f"meas tran rail_{mode}_c{cycle} find {rail} at={late:.3f}u")
             lines.append(f"let rail_error_mv = max(rail_error_mv, abs(rail_{mode}_c{cycle} - nominal_{mode}) * 1e3)")
-    lines += ['echo "rail_error_mv = $&rail_error_mv"', 'echo "weak_caught = $&weak_caught"',
+    lines += ['echo "rail_error_mv = $&rail_error_mv"', 'echo "weak_caught = $&weak_caught"', 'echo "good_written = $&good_written"',
               'echo "screen_errors = $&screen_errors"', ".endc"]
     write("screen", lines)
 
@@ -757,10 +787,18 @@ def tracking(all_codes):
                       *keep(f"cold_loss_{cell}", f"$wm_n_25_{cell} - $wm_n_m40_{cell}"),
                       *keep(f"track_pg_{cell}", f"abs($wm_pg_k_{cell} - $wm_n_m40_{cell})"),
                       *keep(f"track_pu_{cell}", f"abs($wm_pu_k_{cell} - $wm_n_m40_{cell})"),
+                      *keep(f"signed_pg_{cell}", f"$wm_pg_k_{cell} - $wm_n_m40_{cell}"),
+                      *keep(f"signed_pu_{cell}", f"$wm_pu_k_{cell} - $wm_n_m40_{cell}"),
                       f'echo "wm_pu_k_{cell}_mv = $wm_pu_k_{cell}"', f'echo "cold_loss_{cell}_mv = $cold_loss_{cell}"',
-                      f'echo "track_pg_{cell}_mv = $track_pg_{cell}"', f'echo "track_pu_{cell}_mv = $track_pu_{cell}"']
+                      f'echo "track_pg_{cell}_mv = $track_pg_{cell}"', f'echo "track_pu_{cell}_mv = $track_pu_{cell}"',
+                      f'echo "signed_pg_{cell}_mv = $signed_pg_{cell}"', f'echo "signed_pu_{cell}_mv = $signed_pu_{cell}"']
+        # The locked figures are absolute. The signed ones say on which side of the cold each
+        # test lies; a positive one lets a cell that fails at -40 C write in its test mode.
         lines += [*keep("track_pg", "max($track_pg_nominal, $track_pg_marginal)"),
                   *keep("track_pu", "max($track_pu_nominal, $track_pu_marginal)"),
+                  *keep("signed_pg", "max($signed_pg_nominal, $signed_pg_marginal)"),
+                  *keep("signed_pu", "max($signed_pu_nominal, $signed_pu_marginal)"),
+                  'echo "signed_pg_mv = $signed_pg"', 'echo "signed_pu_mv = $signed_pu"',
                   'echo "k_pg = $kpg"', 'echo "k_pu = $kpu"',
                   'echo "track_pg_mv = $track_pg"', 'echo "track_pu_mv = $track_pu"']
     lines += [".endc"]

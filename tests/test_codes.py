@@ -21,9 +21,9 @@ def sweep(normal_25=300.0, cold=240.0, pg_slope=12.0, pu_step=18.75, offset=4.0,
 
 
 def test_known_codes():
-    # 60 mV of cold loss: 5 pass-gate steps of 12 mV, 3.2 pull-up steps of 18.75 mV.
+    # 60 mV of cold loss: 5 pass-gate steps of 12 mV, 3.2 pull-up steps of 18.75 mV, so 4.
     k_pg, k_pu, pass_gate, pull_up, _ = codes.choose(sweep())
-    assert (k_pg, k_pu) == (5, 3)
+    assert (k_pg, k_pu) == (5, 4)
     assert pull_up["nominal"][0] == pytest.approx(300.0)
     assert pull_up["nominal"][3] == pytest.approx(300.0 - 56.25)
     assert pass_gate["marginal"][5] == pytest.approx(300.0 - 250.0 - 60.0)
@@ -31,22 +31,40 @@ def test_known_codes():
 
 def test_write_path_drop_cancels():
     # A large drop at every code must not move the pull-up code.
-    assert codes.choose(sweep(offset=40.0))[1] == 3
+    assert codes.choose(sweep(offset=40.0))[1] == 4
 
 
 def test_code_serves_both_cells():
-    # Nominal alone wants 5 (60 / 12); the marginal cell at 20 mV a step wants 3.
-    # Code 4 is 12 mV from the nominal target and 20 mV from the marginal one, the least worst.
-    k_pg = codes.choose(sweep(marginal_pg_slope=20.0))[0]
-    assert k_pg == 4
+    # The marginal cell at 20 mV a step is harsh enough from code 3, the nominal one only from 5.
+    assert codes.choose(sweep(marginal_pg_slope=20.0))[0] == 5
+    # And the other way round: the marginal cell at 10 mV a step needs code 6.
+    assert codes.choose(sweep(marginal_pg_slope=10.0))[0] == 6
 
 
-def test_closest_code_tie_and_order():
+def test_nearest_code_milder_than_cold():
+    # Code 2 is nearest to the cold margin (1 mV milder), but only code 3 is harsher.
     targets = {"nominal": 12.0}
-    assert codes.closest_code({"nominal": {1: 14.0, 2: 10.0}}, targets) == 1
-    assert codes.closest_code({"nominal": {2: 10.0, 1: 14.0}}, targets) == 1
-    assert codes.closest_code({"nominal": {1: 20.0, 2: 13.0}}, targets) == 2
-    assert codes.closest_code({"nominal": {2: 13.0, 1: 20.0}}, targets) == 2
+    margins = {"nominal": {1: 30.0, 2: 13.0, 3: -4.0}}
+    assert codes.harsh_code(margins, targets) == 3
+    assert codes.signed_tracking(margins, targets, 3) == {"nominal": pytest.approx(-16.0)}
+
+
+def test_equal_counts_as_harsh():
+    assert codes.harsh_code({"nominal": {1: 20.0, 2: 12.0, 3: 5.0}}, {"nominal": 12.0}) == 2
+
+
+def test_harsh_code_order():
+    # The answer must not depend on the order in which the codes or the cells come.
+    targets = {"nominal": 12.0, "marginal": 2.0}
+    forward = {"nominal": {1: 20.0, 2: 11.0, 3: 3.0}, "marginal": {1: 9.0, 2: 4.0, 3: -6.0}}
+    backward = {"marginal": {3: -6.0, 2: 4.0, 1: 9.0}, "nominal": {3: 3.0, 2: 11.0, 1: 20.0}}
+    assert codes.harsh_code(forward, targets) == 3
+    assert codes.harsh_code(backward, targets) == 3
+
+
+def test_no_code_harsh_enough_fails():
+    with pytest.raises(ValueError):
+        codes.harsh_code({"nominal": {1: 20.0, 2: 15.0}}, {"nominal": 12.0})
 
 
 def test_missing_value_fails():
