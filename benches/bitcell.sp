@@ -22,8 +22,8 @@ XCELL BL BLB WL VDD 0 peat_bitcell
 
 .control
 * Codes chosen by this bench at tt, held fixed at every other corner
-set k_pg_tt = 2
-set k_pu_tt = 2
+set k_pg_tt = 3
+set k_pu_tt = 3
 
 option temp=25
 op
@@ -49,6 +49,20 @@ let top = op1.vdd_level
 dc VBL $&top 0 -0.0005
 meas dc wm find v(bl) when v(xcell.q)=v(xcell.qb)
 let op1.wm_cold = wm
+
+* NORMAL MODE OVER THE TEMPERATURE RANGE
+set point = 0
+foreach celsius -40 -15 0 25 50 85 125
+  option temp=$celsius
+  let top = op1.vdd_level
+  dc VBL $&top 0 -0.0005
+  meas dc wm find v(bl) when v(xcell.q)=v(xcell.qb)
+  let wm_t = 1000 * wm
+  echo "temp{$point}_c = $celsius"
+  echo "wm_n_temp{$point}_mv = $&wm_t"
+  let next = $point + 1
+  set point = $&next
+end
 option temp=25
 setplot op1
 
@@ -56,16 +70,18 @@ setplot op1
 let wm_warm = wm_pg[0]
 let cold_loss = wm_warm - wm_cold
 let sensitivity = (wm_pg[0] - wm_pg[4]) / (4 * code_step)
+* Each code is the lowest at which the test margin is at or below the cold margin.
 let codes = vector(8)
+let margin_pu = wm_warm - codes * code_step
 let error_pg = abs(wm_pg - wm_cold)
-let error_pu = abs(wm_warm - codes * code_step - wm_cold)
-let k_pg = 0
-let k_pu = 0
-foreach code 1 2 3 4 5 6 7
-  if error_pg[$code] lt error_pg[k_pg]
+let error_pu = abs(margin_pu - wm_cold)
+let k_pg = 8
+let k_pu = 8
+foreach code 7 6 5 4 3 2 1
+  if wm_pg[$code] le wm_cold
     let k_pg = $code
   end
-  if error_pu[$code] lt error_pu[k_pu]
+  if margin_pu[$code] le wm_cold
     let k_pu = $code
   end
 end
@@ -76,11 +92,13 @@ let wm_n_25_mv = 1000 * wm_warm
 let wm_n_m40_mv = 1000 * wm_cold
 let cold_loss_mv = 1000 * cold_loss
 let wm_pg_k2_mv = 1000 * wm_pg[2]
+let wm_pg_k3_mv = 1000 * wm_pg[3]
 let wm_pg_k4_mv = 1000 * wm_pg[4]
 echo "wm_n_25_mv = $&wm_n_25_mv"
 echo "wm_n_m40_mv = $&wm_n_m40_mv"
 echo "cold_loss_mv = $&cold_loss_mv"
 echo "wm_pg_k2_mv = $&wm_pg_k2_mv"
+echo "wm_pg_k3_mv = $&wm_pg_k3_mv"
 echo "wm_pg_k4_mv = $&wm_pg_k4_mv"
 echo "s_pg = $&sensitivity"
 echo "k_pg = $&k_pg"
