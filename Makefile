@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists layout layout_plot pattern codes crossings test unit signoff pending clean
+.PHONY: all netlists layout layout_plot pattern codes crossings march test unit signoff pending clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ codes: netlists
 # Shortest bench of each block at the crossings the locked corners leave out; not run in CI.
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# March C- controller bench and reset test in Icarus.
+march:
+	bash tb/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests

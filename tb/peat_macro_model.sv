@@ -81,7 +81,8 @@ module peat_macro_model #(
 
   function automatic void violation(input string message);
     violations++;
-    $display("%m: %0.3f ns: %s", $realtime, message);
+    if (violations <= 20)
+      $display("%m: %0.3f ns: %s", $realtime, message);
   endfunction
 
   // INPUT TIMING

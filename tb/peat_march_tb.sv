@@ -23,16 +23,21 @@ module peat_march_checker #(
   logic [7:0] expected_data [0:OPERATIONS-1];
 
   int   errors = 0;
+  int   run_errors = 0;
   int   count = 0;
   int   position = 0;
   logic active = 1'b0;
   logic read_pending = 1'b0;
+  logic pins_wrong = 1'b0;              // reported once a run
   logic run_pg;
   logic run_pu;
 
+  // Errors after the first few of a run are counted without a message.
   function automatic void error(input string message);
     errors++;
-    $display("%m: %0.3f ns: %s", $realtime, message);
+    run_errors++;
+    if (run_errors <= 5)
+      $display("%m: %0.3f ns: %s", $realtime, message);
   endfunction
 
   task automatic add(input logic write, input int word, input logic [7:0] data);
@@ -53,6 +58,8 @@ module peat_march_checker #(
     run_pu = pull_up && !pass_gate;
     count = 0;
     position = 0;
+    pins_wrong = 1'b0;
+    run_errors = 0;
     for (int background = 0; background < 2; background++) begin
       zero = background ? 8'h55 : 8'h00;
       for (int element = 0; element < 6; element++)
@@ -93,10 +100,13 @@ module peat_march_checker #(
         else if (macro_we && macro_din !== expected_data[position])
           error($sformatf("access %0d writes %h at %0d, expected %h", position,
                           macro_din, macro_a, expected_data[position]));
-        if (macro_tpg !== run_pg || macro_tpu !== run_pu)
-          error("test pins differ from the mode");
-        if (run_pg && macro_tcode !== 3'(K_PG) || run_pu && macro_tcode !== 3'(K_PU))
-          error($sformatf("TCODE is %0d", macro_tcode));
+        if (!pins_wrong && (macro_tpg !== run_pg || macro_tpu !== run_pu
+                            || run_pg && macro_tcode !== 3'(K_PG)
+                            || run_pu && macro_tcode !== 3'(K_PU))) begin
+          error($sformatf("TPG %b, TPU %b, TCODE %0d with codes %0d and %0d", macro_tpg,
+                          macro_tpu, macro_tcode, K_PG, K_PU));
+          pins_wrong = 1'b1;
+        end
         read_pending = !macro_we;
         position++;
       end
