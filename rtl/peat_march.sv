@@ -45,7 +45,7 @@ module peat_march #(
   logic       background;               // 0: 0x00, 1: 0x55
   logic [2:0] element;
   logic [4:0] address;
-  logic       second;                   // second operation of r,w elements
+  logic       second;                   // write of a read-write element
   logic       finished;
 
   logic       op_write;
@@ -74,12 +74,12 @@ module peat_march #(
 
   // ADDRESS ORDER
   always_comb begin
-    logic element_down;
+    logic next_down;
     logic word_done;
 
     word_done = (element == 3'd0) || (element == 3'd5) || second;
     last_address = down ? (address == 5'd0) : (address == 5'd31);
-    element_down = (element == 3'd2) || (element == 3'd3);
+    next_down = (element == 3'd2) || (element == 3'd3);
     next_background = background;
     next_element = element;
     next_address = address;
@@ -92,7 +92,7 @@ module peat_march #(
       next_address = down ? address - 5'd1 : address + 5'd1;
     else if (element != 3'd5) begin
       next_element = element + 3'd1;
-      next_address = element_down ? 5'd31 : 5'd0;
+      next_address = next_down ? 5'd31 : 5'd0;
     end else if (!background) begin
       next_background = 1'b1;
       next_element = 3'd0;
