@@ -57,16 +57,18 @@ module peat_march_reset_tb;
     end
 
   task automatic screen(input logic pass_gate, input logic pull_up);
+    int wait_cycles;
+
     @(negedge clk);
     start = 1'b1;
     test_pg = pass_gate;
     test_pu = pull_up;
     @(negedge clk);
     start = 1'b0;
-    repeat (70000) begin
-      if (done === 1'b1)
-        break;
+    wait_cycles = 0;
+    while (done !== 1'b1 && wait_cycles < 70000) begin
       @(negedge clk);
+      wait_cycles++;
     end
   endtask
 
