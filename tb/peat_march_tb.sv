@@ -295,6 +295,17 @@ module peat_march_tb;
     screen("cold cell 5.1", 0, 0, 0, 1);
     screen("cold cell 5.1", 1, 0, 0, 0, 5, 1);
 
+    // MARGINAL CELL
+    // Fails to write at -40 C and in both test modes, as the screen expects.
+    clear();
+    fault(PASS_GATE, 26, 4);
+    fault(PULL_UP, 26, 4);
+    fault(COLD, 26, 4);
+    screen("marginal cell 26.4", 0, 0, 0, 1);
+    screen("marginal cell 26.4", 0, 1, 0, 0, 26, 4);
+    screen("marginal cell 26.4", 0, 0, 1, 0, 26, 4);
+    screen("marginal cell 26.4", 1, 0, 0, 0, 26, 4);
+
     // STUCK CELLS
     clear();
     fault(STUCK_0, 31, 0);
