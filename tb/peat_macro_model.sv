@@ -124,6 +124,8 @@ module peat_macro_model #(
       violation("clock low time, test mode");
     if ($realtime - input_time < SETUP)
       violation("setup time");
+    // Icarus gives 1 from $isunknown on a concatenation of known bits, so the
+    // reduction XOR is tested instead.
     if ((^{CE, WE, A, DIN, TPG, TPU, TCODE}) === 1'bx)
       violation($sformatf("unknown input at CLK: %b %b %b %b %b %b %b", CE, WE, A, DIN, TPG, TPU, TCODE));
     rise_time = $realtime;
