@@ -132,7 +132,8 @@ capacitance row and the planted layout fault) and then the macro's.
 Other targets, none of them run in CI: `make codes` reruns the typical-corner
 sweeps and rewrites `benches/screen_codes.sp`, `make crossings` runs each
 block's shortest bench at the crossings and writes `doc/crossings.md`,
-`make layout_plot` draws `doc/plots/array_layout.png`, and `make netlists`
+`make layout_plot` draws `doc/plots/array_layout.png` and
+`doc/plots/cell_closeup.png`, and `make netlists`
 regenerates the array, the macro body and the generated testbenches.
 
 ## Design notes
@@ -293,6 +294,14 @@ a 10 um slice. The planted layout fault drops the RWL via of one replica cell,
 and LVS catches it.
 
 ![Array layout](doc/plots/array_layout.png)
+
+The close-up shows columns 0 and 1 of rows 7 and 8 with the tap row between
+them, drawn by `make layout_plot` from the layout of commit c6d1d29. One
+bitcell is framed and its six devices are named. The pull-ups are the long
+vertical gates (L = 2 um) in the nwell strip, and the substrate and well taps
+sit on the shared column edges and under the supply line.
+
+![Two by two bitcells and a tap row](doc/plots/cell_closeup.png)
 
 ## Documents
 
