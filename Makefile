@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists layout layout_plot pattern codes crossings test unit signoff pending clean
+.PHONY: all netlists layout layout_plot flow pattern codes crossings test unit signoff pending clean
 
 all: netlists
 
@@ -19,6 +19,10 @@ layout:
 # KLayout's Python module is in $(PYTHON_EXE), not in the system Python.
 layout_plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
+
+# The March C- controller through the stock OpenROAD flow, in build/flow.
+flow:
+	bash flow/run.sh
 
 # Main job: the pattern through the whole macro at the typical corner.
 pattern: netlists
