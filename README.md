@@ -211,7 +211,7 @@ still deciding at both codes.
 ### Read timing from the replica bitline
 
 A read ends on a replica of the bitline, not on a delay chain. The replica
-column beside column 0 holds 16 cells whose storage is tied so that they always
+column beside column 15 holds 16 cells whose storage is tied so that they always
 pull RBL down. Four of them sit on RWL, which a seventeenth row driver in the
 decoder raises with the selected wordline on reads only. That driver is a
 quarter of a real row driver, so RWL leads the wordline a little (150 ps at tt,
@@ -266,7 +266,7 @@ directions. It clocks writes and reads at a 2 us test period.
 `layout/peat_array.tcl` draws the array in Magic from the kit's device
 generators (`make layout`, into `build/layout`). The bitcell is drawn once and
 tiled with mirroring, so neighbours share bitline and supply contacts. The
-precharge row sits on top, the replica column beside column 0, and tap rows
+precharge row sits on top, the replica column beside column 15, and tap rows
 tie the wells and substrate. Every port is labelled on metal in the top cell.
 The array configuration (`signoff run signoff/array.toml`) runs the kit's
 KLayout DRC deck and Magic's full rules (0 errors in both), netgen LVS against
