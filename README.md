@@ -132,7 +132,8 @@ capacitance row and the planted layout fault) and then the macro's.
 Other targets, none of them run in CI: `make codes` reruns the typical-corner
 sweeps and rewrites `benches/screen_codes.sp`, `make crossings` runs each
 block's shortest bench at the crossings and writes `doc/crossings.md`,
-`make layout_plot` draws `doc/plots/array_layout.png`, and `make netlists`
+`make layout_plot` draws `doc/plots/array_layout.png` and
+`doc/plots/cell_closeup.png`, and `make netlists`
 regenerates the array, the macro body and the generated testbenches.
 
 ## Design notes
@@ -210,7 +211,7 @@ still deciding at both codes.
 ### Read timing from the replica bitline
 
 A read ends on a replica of the bitline, not on a delay chain. The replica
-column beside column 0 holds 16 cells whose storage is tied so that they always
+column beside column 15 holds 16 cells whose storage is tied so that they always
 pull RBL down. Four of them sit on RWL, which a seventeenth row driver in the
 decoder raises with the selected wordline on reads only. That driver is a
 quarter of a real row driver, so RWL leads the wordline a little (150 ps at tt,
@@ -265,7 +266,7 @@ directions. It clocks writes and reads at a 2 us test period.
 `layout/peat_array.tcl` draws the array in Magic from the kit's device
 generators (`make layout`, into `build/layout`). The bitcell is drawn once and
 tiled with mirroring, so neighbours share bitline and supply contacts. The
-precharge row sits on top, the replica column beside column 0, and tap rows
+precharge row sits on top, the replica column beside column 15, and tap rows
 tie the wells and substrate. Every port is labelled on metal in the top cell.
 The array configuration (`signoff run signoff/array.toml`) runs the kit's
 KLayout DRC deck and Magic's full rules (0 errors in both), netgen LVS against
@@ -293,6 +294,14 @@ a 10 um slice. The planted layout fault drops the RWL via of one replica cell,
 and LVS catches it.
 
 ![Array layout](doc/plots/array_layout.png)
+
+The close-up shows columns 0 and 1 of rows 7 and 8 with the tap row between
+them, drawn by `make layout_plot` from the layout of commit c6d1d29. One
+bitcell is framed and its six devices are named. The pull-ups are the long
+vertical gates (L = 2 um) in the nwell strip, and the substrate and well taps
+sit on the shared column edges and under the supply line.
+
+![Two by two bitcells and a tap row](doc/plots/cell_closeup.png)
 
 ## Documents
 
