@@ -354,13 +354,14 @@ WEAK_SHIFT = 1.02       # V
 SHIFT_EDGE = 0.05       # us, ramp of the shift, in the clock's low phase
 WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 
-# Good cells pay for the harsher codes. Each sits a few millivolts of -40 C margin
-# above its mode's guard window, so it writes at -40 C and must also write in its own
-# test mode, and a screen that rejects it counts as a screen error. A real write sees
-# the write path's own drop at code 0 (6.6 mV for a cell that flips near 0 V, codes run
-# at tt) at both temperatures, so the shifts put WM_N(-40 C) about 5 mV above that drop
-# plus the window (9.1 mV pass-gate, 13.8 mV pull-up), at about 1 mV of margin a mV of shift.
-GOOD_SHIFTS = {"pg": 0.978, "pu": 0.973}        # V
+# Good cells pay for the harsher codes. Each must write at -40 C and in its own test
+# mode, and a screen that rejects it counts as a screen error. A real write sees the
+# write path's drop at code 0 (7.5 to 7.8 mV for these cells), so each shift leaves
+# about 5 mV between the cell's bitline level in its test and its flip level. At
+# 0.978 V the pass-gate cell had 2.0 mV and wrote, and at 0.973 V the pull-up cell had
+# 1.5 mV and did not (tracking bench with the marginal cell's shift changed, by hand,
+# tt); both margins move about 0.8 mV a mV of shift.
+GOOD_SHIFTS = {"pg": 0.974, "pu": 0.968}        # V
 GOOD_CELLS = {"pg": (17, 2, 0x3C, 0xC3), "pu": (10, 3, 0x4B, 0xB4)}
 
 
