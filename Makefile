@@ -42,6 +42,10 @@ crossings: netlists
 march:
 	bash tb/run.sh
 
+# The datasheet's curves from bench runs at tt and the corners; not run in CI.
+plots: netlists layout
+	$(PYTHON) scripts/plot_datasheet.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
