@@ -327,5 +327,106 @@ the bench and corner, and the figures it gave are in the README.
        threshold raised by a 0.99 V series source, WM_N(-40 C) = 8.9 mV at tt)
        and print its tracking in both modes. Each code is the one whose worst
        distance from both cells' cold margins is least. The codes did not
-       move (k_PG = 2, k_PU = 2).
+       move (k_PG = 2, k_PU = 2). Finding 29 replaced that rule.
      - codes bench (make codes), tracking bench.
+
+Fourth reading
+--------------
+
+The tree with the drawn array and the corners was read again, with a
+clean-clone CI run and a tracking run at tt with one changed source value on a
+copy of the tree (findings 29 to 31). The revised plan for the yield model,
+the controller and the CPU budget was then read by one reviewer who had only
+the specification and the plan (findings 32 to 36). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 29
+     - At the codes nearest to the cold margin (2 and 2) every test was
+       milder than the cold, by 0.5 to 8.8 mV at the judged corners. A cell
+       with WM_N(-40 C) = -2.2 mV wrote in both test modes at 25 C and
+       escaped the screen.
+     - serious
+     - Each code is the lowest at which both cells' 25 C test margin is at or
+       below their -40 C normal margin at tt, now 3 and 3. The tracking bench
+       prints the signed difference beside the absolute rows. The screen
+       bench holds a good cell per mode just outside its guard window, which
+       must write in its test mode. The model reports the under- and
+       overscreen at these codes and one step milder.
+     - codes bench (make codes), tracking bench at fs_cold, sf_hot and
+       ss_cold (every signed value negative), screen bench at tt, model
+       bench, tests/test_codes.py.
+   * - 30
+     - CI took 182.8 CPU-minutes before the model, its fault, the controller
+       and the flow, and a model bench on the whole macro would have cost
+       more than the pattern.
+     - moderate
+     - The model's transistor side runs on a one-column slice with the real
+       step generator and write path, one ngspice session a corner. The flow
+       runs within 10 CPU-minutes. No bench's content was cut.
+     - CI's CPU table in the closing note.
+   * - 31
+     - The layout plot showed the array as a texture, so no reader could see
+       the cell.
+     - minor
+     - A close-up of a 2 x 2 block of cells and a tap row, layers and
+       devices named, from the same GDS and script.
+     - doc/plots/cell_closeup.png (make layout_plot).
+   * - 32
+     - The screen and the tracking rows judge -40 C at 1.8 V, but the radio
+       runs cold down to 1.62 V, and the marginal cell has WM_N(-40 C) =
+       +8.9 mV at 1.8 V and -108.4 mV at 1.62 V. The model had no supply
+       input, so no conventional guardband could be computed.
+     - serious
+     - The codes and the locked rows stay at 1.8 V. The model takes margins
+       against VDD at both temperatures and reports the underscreen against
+       -40 C at 1.62 V, for the screen at 1.8 V and for the same codes run at
+       1.62 V, so the datasheet states the tester supply that covers the
+       range.
+     - model bench, datasheet.
+   * - 33
+     - Model inputs taken through peat_stepgen on the agreement's own netlist
+       would move with a planted step-path slip, so model_agreement could not
+       fail, and swapping TCODE0 and TCODE1 leaves code 3 as it is.
+     - serious
+     - The model's inputs come from sweeps in which the bench sets VWL and
+       the write low level itself, with the nominal step k VDD/96. Only the
+       agreement's transistor side runs through peat_stepgen. The planted
+       fault swaps TCODE1 and TCODE2 in the decode, which turns code 3 into 5.
+     - model_agreement at every corner, its planted fault.
+   * - 34
+     - 182.8 plus about 25 CPU-minutes for the model, its fault and the flow
+       exceeded the 200 first set, and about 50 sweeps a corner in separate
+       ngspice sessions would spend 7 CPU-minutes a corner loading models.
+     - serious
+     - The cap is 220 CPU-minutes and 35 minutes here. The model bench is one
+       ngspice session a corner and prints its sweep count.
+     - CI's CPU table in the closing note.
+   * - 35
+     - The decision is the signed test-minus-cold difference (-9 to -14 mV at
+       code 3), which 15 mV on each margin does not pin down. The overscreen
+       is the accelerated draw's density at the zero-margin shift times the
+       guard window, which "one cell in ten below zero" does not fix.
+     - serious
+     - A row of the project's own holds the model's signed difference within
+       3 mV of the transistors' for every tail cell at every corner. The
+       draw is one-sided, its shape and density at the threshold are stated,
+       guard windows are given in mV beside the percentages, and the read
+       fraction comes from a mismatch-only population.
+     - model bench (model_signed row).
+   * - 36
+     - An address counter that skips a word in a down element passes March
+       C- on a clean memory, and every injected cell fault is still found in
+       an up element, so such a planted fault would not be caught.
+     - serious
+     - The bench checks the controller's access stream against March C-
+       element by element (operation, address order and data).
+     - march_bench, the planted fault tests/faults/march_down_skip.patch.
+

@@ -5,6 +5,7 @@ Each plot starts from a signoff sim run of a project bench. The waveform and
 butterfly plots rerun that run's own deck, in its folder, with more nodes saved.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -43,7 +44,10 @@ def rerun(folder, name, edit):
     """Run a copy of the folder's deck, changed by edit, and return the columns it wrote."""
     deck = edit((folder / "run.sp").read_text())
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True, capture_output=True)
+    # signoff's own start-up file, without which the kit's models read other values
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parents[2] / "spice"))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True, capture_output=True,
+                          env=environment)
     data = folder / f"{name}.txt"
     if done.returncode != 0 or not data.is_file():
         sys.exit(f"ngspice {name}.sp in {folder} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -75,7 +79,7 @@ def margin_temperature():
     axis.plot(temps, margins, "o-", label="normal mode")
     axis.plot([25], [pass_gate["nominal"][k_pg]], "v", markersize=8, label=f"pass-gate test, k = {k_pg}, 25 C")
     axis.plot([25], [pull_up["nominal"][k_pu]], "^", markersize=8, label=f"pull-up test, k = {k_pu}, 25 C")
-    axis.axhline(cold["nominal"], color="k", linestyle="--", linewidth=1)
+    axis.axhline(cold["nominal"], color="k", linestyle="--", linewidth=1, label="normal, -40 C, codes run")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("bitline write margin (mV)")
     axis.set_title("nominal cell, tt, 1.8 V", fontsize=10)
@@ -104,7 +108,7 @@ def step_error():
 # READ ACCESS
 ACCESS_NODES = ("v(CLK)", "v(xdut.xcore.wl11)", "v(xdut.xcore.bl0)", "v(xdut.xcore.blb0)",
                 "v(xdut.xcore.sae)", "v(DOUT0)")
-ACCESS_LABELS = ("CLK", "WL11", "BL0", "BLB0", "SAE", "DOUT0")
+ACCESS_PANELS = (("CLK", (0,)), ("WL11", (1,)), ("BL0, BLB0", (2, 3)), ("SAE", (4,)), ("DOUT0", (5,)))
 READ_EDGE = 44.0        # ns, the first read of the access bench (word 0x35 at address 22)
 
 
@@ -117,10 +121,11 @@ def read_access():
         return re.sub(r"^(tran .*)$", r"\1\nwrdata waveform.txt " + " ".join(ACCESS_NODES), deck, count=1, flags=re.M)
 
     columns = rerun(folder, "waveform", edit)
-    figure, axes = plt.subplots(len(ACCESS_NODES), 1, figsize=(5.5, 6.0), dpi=110, sharex=True)
-    for n, (axis, label) in enumerate(zip(axes, ACCESS_LABELS)):
-        times = [t * 1e9 for t in columns[2 * n]]
-        axis.plot(times, columns[2 * n + 1], linewidth=1)
+    figure, axes = plt.subplots(len(ACCESS_PANELS), 1, figsize=(5.5, 5.2), dpi=110, sharex=True)
+    for axis, (label, nodes) in zip(axes, ACCESS_PANELS):
+        for n in nodes:
+            times = [t * 1e9 for t in columns[2 * n]]
+            axis.plot(times, columns[2 * n + 1], linewidth=1)
         axis.set_ylabel(label, fontsize=8)
         axis.set_xlim(READ_EDGE - 1, READ_EDGE + 6)
         axis.grid(True, linewidth=0.3)
@@ -135,14 +140,15 @@ def butterfly():
 
     def edit(deck):
         head = deck[:deck.index(".include cells.spice") + len(".include cells.spice")]
-        return head + """
-VDD VDD 0 {vdd}
-VWL WL 0 {vdd}
-VBL BL 0 {vdd}
+        supply = re.search(r"^\.param vdd=(\S+)", deck, flags=re.M)[1]
+        return head + f"""
+VDD VDD 0 {supply}
+VWL WL 0 {supply}
+VBL BL 0 {supply}
 VIN IN 0 0
 XHALF IN OUT BL WL VDD 0 peat_halfcell
 .control
-dc VIN 0 {vdd} 0.005
+dc VIN 0 {supply} 0.005
 wrdata butterfly.txt v(out)
 .endc
 .end
@@ -151,8 +157,8 @@ wrdata butterfly.txt v(out)
     columns = rerun(folder, "butterfly", edit)
     inputs, outputs = columns[0], columns[1]
     figure, axis = plt.subplots(figsize=(3.8, 3.8), dpi=110)
-    axis.plot(inputs, outputs, label="true half cell")
-    axis.plot(outputs, inputs, label="complement half cell")
+    axis.plot(inputs, outputs, label="QB from Q")
+    axis.plot(outputs, inputs, label="Q from QB")
     snm = values(folder)["snm_mv"]
     axis.set_title(f"read butterfly, tt, 1.8 V (SNM {snm:.0f} mV)", fontsize=10)
     axis.set_xlabel("Q (V)")
@@ -163,12 +169,18 @@ wrdata butterfly.txt v(out)
     save(figure, "read_butterfly.png")
 
 
+PLOTTERS = {"margin": margin_temperature, "step": step_error, "access": read_access, "butterfly": butterfly}
+
+
 def main():
+    """Every plot, or those named on the command line."""
     OUT.mkdir(parents=True, exist_ok=True)
-    margin_temperature()
-    step_error()
-    read_access()
-    butterfly()
+    names = sys.argv[1:] or list(PLOTTERS)
+    unknown = [name for name in names if name not in PLOTTERS]
+    if unknown:
+        sys.exit(f"unknown plots {unknown}; choose from {list(PLOTTERS)}")
+    for name in names:
+        PLOTTERS[name]()
 
 
 if __name__ == "__main__":

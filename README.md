@@ -154,10 +154,14 @@ ss; the deck sets 25 C and -40 C itself):
 
 | Section | WM_N(25 C) | WM_N(-40 C) | Cold loss | s = dWM_PG/dVWL | Predicted k_PG, k_PU |
 |---|---|---|---|---|---|
-| tt | 871.8 mV | 834.8 mV | 37.0 mV | 0.907 | 2, 2 |
-| fs | 762.3 mV | 725.3 mV | 37.0 mV | 0.907 | 2, 2 |
-| sf | 981.8 mV | 944.8 mV | 37.0 mV | 0.907 | 2, 2 |
-| ss | 802.8 mV | 765.8 mV | 37.0 mV | 0.900 | 2, 2 |
+| tt | 871.8 mV | 834.8 mV | 37.0 mV | 0.907 | 3, 2 |
+| fs | 762.3 mV | 725.3 mV | 37.0 mV | 0.907 | 3, 2 |
+| sf | 981.8 mV | 944.8 mV | 37.0 mV | 0.907 | 3, 2 |
+| ss | 802.8 mV | 765.8 mV | 37.0 mV | 0.900 | 3, 2 |
+
+The bench predicts each code by the rule below with an ideal pull-up step of
+VDD/96 (18.75 mV) and no write path. It was rerun with that rule on
+23 December 2026 at each section.
 
 Every sizing we tried with a positive cold loss gave 35 to 56 mV, so the codes
 sit at the low end of the planned range of 2 to 6. Since the loss does not move
@@ -170,16 +174,37 @@ On the whole write path the tracking runs give cold losses of 38.7 mV (tt),
 36.0 mV (fs_cold), 40.2 mV (sf_hot) and 37.6 mV (ss_cold), all at 1.8 V, so
 the same codes serve every section.
 
-The codes come from `make codes` at tt (see the plot in the datasheet), and
-each is chosen to serve both the nominal cell and a marginal one whose pass
-gate carries a 0.99 V series source, so that its normal margin at -40 C is
-8.9 mV. That is the cell the screen exists for. It flips with its bitline near
-0 V and draws a different current through the write path than the nominal
-cell, which flips near 0.87 V. Both codes are 2 (k_PG = 2, k_PU = 2). The
-pull-up code moved from 3 to 2 when the marginal cell was added and the margin
-sweeps were corrected (precharge off, the other bitline held at VDD), because
-code 3 leaves the marginal cell 5.1 mV below zero margin at 25 C against 8.9 mV
-above it at -40 C. The fine sweeps below left both codes where they were.
+The codes come from `make codes` at tt (see the plot in the datasheet). Each
+is the lowest code at which the 25 C test margin is at or below the -40 C
+normal margin, both for the nominal cell and for a marginal one whose pass gate
+carries a 0.99 V series source, so that its normal margin at -40 C is 8.9 mV.
+The test is then at least as harsh as the cold for both, and no cell that fails
+to write at -40 C writes in its test mode. The marginal cell is the one the
+screen exists for. It flips with its bitline near 0 V and draws a different
+current through the write path than the nominal cell, which flips near 0.87 V.
+Both codes are 3 (k_PG = 3, k_PU = 3, codes run of 23 December 2026 on commit
+ccc01d9, 853 CPU seconds). The rule first used took the code nearest to the
+cold margin in either direction, 2 and 2, and left every test 0.5 to 8.8 mV
+milder than the cold at the judged corners, so a cell whose -40 C margin was
+-2.2 mV wrote in both test modes and escaped.
+
+The price of the harsher code is a guard window: a cell whose -40 C margin
+lies within a few millivolts above zero fails its test and would have written
+at -40 C. The window is the signed difference below, test margin minus cold
+margin (negative is harsher), from the tracking bench at each corner:
+
+| Corner | Pass-gate, nominal | Pass-gate, marginal | Pull-up, nominal | Pull-up, marginal |
+|---|---|---|---|---|
+| tt | -13.7 mV | -9.1 mV | -9.3 mV | -13.9 mV |
+| fs_cold | -14.0 mV | -9.4 mV | -9.6 mV | -18.0 mV |
+| sf_hot | -13.8 mV | -9.0 mV | -9.7 mV | -9.8 mV |
+| ss_cold | -13.7 mV | -6.6 mV | -10.1 mV | -14.7 mV |
+
+These come from `signoff sim signoff/peat.toml tracking` at each corner on
+commit ccc01d9 (23 December 2026), at 1.8 V with both temperatures inside the
+bench. Every value is negative, so at every judged corner the test is harsher
+than the cold for both cells. The yield model turns the window into an
+overscreened fraction.
 
 ### Margin measurement
 
@@ -256,10 +281,18 @@ write, which covers the settling at every corner at code 7.
 ### Screen timing
 
 In the test modes the wordline stays up for the whole high phase. The screen
-testbench writes two weak cells (one for each mode, made by a series source on
-one pass gate, normal margin 17.3 mV at tt) at code 0 and then in their own
-test mode, where they must fail, and checks every other bit written in both
-directions. It clocks writes and reads at a 2 us test period.
+testbench holds two weak cells, one for each mode, made by a series source on
+one pass gate (1.02 V, normal margin 17.3 mV at 25 C and about -21 mV at
+-40 C at tt). They are written at code 0 and then in their own test mode,
+where they must fail. It also holds two good cells that pay for the harsher
+codes. Their sources (0.974 V for the pass-gate test, 0.968 V for the pull-up
+test) put each about 5 mV of bitline level above its flip point in its own
+test, so each writes at -40 C, lies just outside its mode's guard window, and
+must write in its test mode. A screen that rejects one counts as a screen
+error. Every other bit is written in both directions. Writes and reads run at
+a 2 us test period. At tt the bench gives 0 screen errors, both weak cells
+caught and both good cells written (`signoff sim signoff/peat.toml screen` on
+commit 2dc43f2, 23 December 2026).
 
 ### The drawn array
 

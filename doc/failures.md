@@ -61,3 +61,17 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - Most of a tracking run was spent in the 7.5 us entry of each test mode at a 2 ns step, twice a mode. A 5 ns step moved no margin or tracking figure by more than 0.5 mV at tt and 0.2 mV at fs_cold, sf_hot and ss_cold, and cut the run by about 40 %; a 10 ns step moved the 25 C margin by 26 mV and was not taken.
 - CI on a fresh clone took 180.9 and then 186.2 CPU-minutes on two runs of the same circuits, over its 180. Iteration counts (`rusage`) on hand runs showed where the time went. The access bench spent a tenth of its run on an idle cycle before the first write and on a read that the edge capturing the last read started, and the tracking bench spent most of each test-mode transient waiting out the step generator's 4 us entry, twice a mode, at a 5 ns step. The access bench now writes at the first edge and deselects the macro after the last read (6,235 against 6,981 iterations at tt), and the tracking bench starts with the entry sequencer's timing capacitors charged (15,345 against 21,887 at fs_cold). Tried and not taken: trtol 1.5 and 2 in the access bench (the fs_cold split moved by 1.5 % and the fs_cold access time by 1.0 %), TMAX 1 ns there (2.7 % fewer iterations), TMAX 5 ns in the pattern (0.4 %), gminfactor 2 and node sets on the rails in the step bench (1.8 % fewer and none), itl4 from 5 to 100 (no change), and input sources as B-source PWLs without breakpoints, which merged the hold-time input changes into the clock edge and gave 12 read errors. The next CI then took 200.6 CPU-minutes on a host that ran the unchanged pattern 16 % slower, and a later one with the same decks 171.2 CPU-minutes and 25.9 minutes.
 - Holding the tracking bench's entry sequencer stepped through a 1 Ohm resistor from its timing capacitors to VDD, switched by `alter` between analyses, stopped the transient at 0.7 ns with "timestep too small" on a body node of the step generator, and through 1 kOhm it ran past five minutes without finishing. The capacitors now start charged by `.ic`, which acts in every analysis, so the normal-mode sweeps see the sequencer reset in their first nanoseconds. Their margins moved by at most 0.17 mV.
+- The codes nearest to the cold margin in either direction (2 and 2) left every test 0.5 to 8.8 mV milder than the cold at fs_cold, sf_hot and ss_cold, so a cell with WM_N(-40 C) = -2.2 mV still wrote in both test modes and escaped the screen. Each code is now the lowest at which both cells' 25 C test margin is at or below their -40 C normal margin (3 and 3), and the tracking bench prints the signed difference.
+- The screen bench's first good pull-up cell (series source 0.973 V) failed to write in its test mode. Its shift had been set from a slope of 1 mV of margin a mV of shift, taken between 0.99 and 1.02 V at 25 C, but near 0.97 V the slope is 0.8 at both temperatures, and a real write also sees the write path's own drop at code 0 (7.8 mV), so the cell had 1.5 mV between its bitline level in the test and its flip level. The tracking bench was run by hand with the marginal cell at each trial shift, and the good cells now sit at 0.974 and 0.968 V.
+- The first entry bench entered code 7 after the codes in use in one transient and read 14.9 mV of overshoot at tt against 19.4 mV from power-up, because an entry soon after another one starts with the buffer's nodes part-way up. Each set of entries now starts from its own operating point (`alterparam` and `reset`). Setting TCODE before TPU, as a tester does, raised the code-7 pull-up overshoot at ff_hot from 19.3 to 22.5 mV, so the bench sets it 0.1 us ahead of each mode pin.
+- A hand run of the entry at code 7 without signoff's start-up file gave 20.7 mV at ff_hot against 20.0 mV with it, the same trap as the step bench's hand runs above.
+
+## March C- controller and flow
+
+- Icarus (12 and 13) returns 1 from `$isunknown` on a concatenation of known bits, so the macro model flagged an unknown input at every CLK edge (627 failures on a clean run). It now tests the reduction XOR against `1'bx`.
+- The reset test stopped compiling with "break statements not supported" under the older Icarus in /usr/bin. The wait loop is now a `while` loop.
+- Icarus refused a ternary that mixed a string and `$sformatf` in a `$display`. The text is now built with if and else.
+- The kit's KLayout layer colours draw nwell and met2 in the same magenta and licon1 near white, so the layers of the cell close-up could not be told apart. The plot uses colours of its own, with poly hatched so that the diffusion under each gate shows.
+- The close-up script failed on `Layout.top_cell()` once the close-up cell made a second top cell. The array's top cell is now taken before the close-up cell is made.
+- ORFS read the SDC's 20 ns period as 20 ps for ABC, so ABC_CLOCK_PERIOD_IN_PS is set to 20000 in the flow's configuration.
+
