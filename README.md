@@ -118,23 +118,29 @@ list of open items:
     make test
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
-judges every row of the specification), `ngspice` 45, Magic, `python3` with pytest,
-and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints one verdict as its
-last line, and only SIGNOFF PASS is signed off. While rows are still open,
-the expected verdict is SIGNOFF OPEN, and `signoff/pending` lists each open
-row with its measured value and reason.
+judges every row of the specification), `ngspice` 45, Magic, netgen and
+KLayout for the array, Icarus Verilog and Verilator for the March C-
+controller's testbench, Yosys and OpenROAD with OpenROAD-flow-scripts at
+`$FLOW_HOME` for its flow, `python3` with pytest and numpy, and the SKY130
+kit under `$PDK_ROOT`. The plots also need matplotlib. `signoff run` prints
+one verdict as its last line, and only SIGNOFF PASS is signed off. While rows
+are still open, the expected verdict is SIGNOFF OPEN, and `signoff/pending`
+lists each open row with its measured value and reason.
 
 `make test` builds the array layout first (`make layout`, which needs Magic
 and the kit's Magic setup), runs the array configuration
 (`signoff run signoff/array.toml`: DRC, LVS, extraction, the bitline
-capacitance row and the planted layout fault) and then the macro's.
+capacitance row and the planted layout fault) and then the macro's, which
+also runs the controller's testbench (`make march`), its flow (`make flow`)
+and the yield model's bench.
 
 Other targets, none of them run in CI: `make codes` reruns the typical-corner
 sweeps and rewrites `benches/screen_codes.sp`, `make crossings` runs each
 block's shortest bench at the crossings and writes `doc/crossings.md`,
 `make layout_plot` draws `doc/plots/array_layout.png` and
-`doc/plots/cell_closeup.png`, and `make netlists`
-regenerates the array, the macro body and the generated testbenches.
+`doc/plots/cell_closeup.png`, `make plots` draws the datasheet's other curves
+from fresh bench runs, and `make netlists` regenerates the array, the macro
+body and the generated testbenches.
 
 ## Design notes
 
