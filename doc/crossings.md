@@ -15,10 +15,10 @@ the block rows of the crossings configuration. This file is written by scripts/c
 
 | Bench | Block | Crossing | Rows | Figures |
 |---|---|---|---|---|
-| bitcell | bitcell | ff_hot_low | Bitcell write margin at -40 C, normal mode: 766.79 mV (at least 0), met on the schematic | wm_n_25_mv=801.8, wm_n_m40_mv=766.79, cold_loss_mv=35.007, wm_pg_k2_mv=770.8, wm_pg_k4_mv=739.8, track_pg_pred_mv=4.0085, track_pu_pred_mv=1.2566 |
-| bitcell | bitcell | ff_cold_high | Bitcell write margin at -40 C, normal mode: 1028.8 mV (at least 0), met on the schematic | wm_n_25_mv=1062.8, wm_n_m40_mv=1028.8, cold_loss_mv=34.008, wm_pg_k2_mv=1025.8, wm_pg_k4_mv=988.82, track_pg_pred_mv=2.992, track_pu_pred_mv=7.242 |
-| bitcell | bitcell | ff_res_high | Bitcell write margin at -40 C, normal mode: 895.8 mV (at least 0), met on the schematic | wm_n_25_mv=930.81, wm_n_m40_mv=895.8, cold_loss_mv=35.008, wm_pg_k2_mv=896.81, wm_pg_k4_mv=862.82, track_pg_pred_mv=1.0097, track_pu_pred_mv=2.4917 |
-| bitcell | bitcell | ss_res_low | Bitcell write margin at -40 C, normal mode: 765.8 mV (at least 0), met on the schematic | wm_n_25_mv=802.8, wm_n_m40_mv=765.8, cold_loss_mv=37.007, wm_pg_k2_mv=768.81, wm_pg_k4_mv=735.3, track_pg_pred_mv=3.0089, track_pu_pred_mv=0.4932 |
+| bitcell | bitcell | ff_hot_low | Bitcell write margin at -40 C, normal mode: 766.79 mV (at least 0), met on the schematic | wm_n_temp0_mv=766.79, wm_n_temp1_mv=781.3, wm_n_temp2_mv=789.3, wm_n_temp3_mv=801.8, wm_n_temp4_mv=812.8, wm_n_temp5_mv=827.31, wm_n_temp6_mv=842.81, wm_n_25_mv=801.8, wm_n_m40_mv=766.79, cold_loss_mv=35.007, wm_pg_k2_mv=770.8, wm_pg_k3_mv=755.3, wm_pg_k4_mv=739.8, track_pg_pred_mv=11.49, track_pu_pred_mv=15.618 |
+| bitcell | bitcell | ff_cold_high | Bitcell write margin at -40 C, normal mode: 1028.8 mV (at least 0), met on the schematic | wm_n_temp0_mv=1028.8, wm_n_temp1_mv=1042.8, wm_n_temp2_mv=1050.8, wm_n_temp3_mv=1062.8, wm_n_temp4_mv=1072.9, wm_n_temp5_mv=1069.9, wm_n_temp6_mv=1076.4, wm_n_25_mv=1062.8, wm_n_m40_mv=1028.8, cold_loss_mv=34.008, wm_pg_k2_mv=1025.8, wm_pg_k3_mv=1007.3, wm_pg_k4_mv=988.82, track_pg_pred_mv=21.492, track_pu_pred_mv=27.867 |
+| bitcell | bitcell | ff_res_high | Bitcell write margin at -40 C, normal mode: 895.8 mV (at least 0), met on the schematic | wm_n_temp0_mv=895.8, wm_n_temp1_mv=910.31, wm_n_temp2_mv=918.31, wm_n_temp3_mv=930.81, wm_n_temp4_mv=942.32, wm_n_temp5_mv=957.32, wm_n_temp6_mv=972.82, wm_n_25_mv=930.81, wm_n_m40_mv=895.8, cold_loss_mv=35.008, wm_pg_k2_mv=896.81, wm_pg_k3_mv=879.81, wm_pg_k4_mv=862.82, track_pg_pred_mv=15.989, track_pu_pred_mv=21.242 |
+| bitcell | bitcell | ss_res_low | Bitcell write margin at -40 C, normal mode: 765.8 mV (at least 0), met on the schematic | wm_n_temp0_mv=765.8, wm_n_temp1_mv=780.3, wm_n_temp2_mv=788.8, wm_n_temp3_mv=802.8, wm_n_temp4_mv=815.81, wm_n_temp5_mv=832.81, wm_n_temp6_mv=850.82, wm_n_25_mv=802.8, wm_n_m40_mv=765.8, cold_loss_mv=37.007, wm_pg_k2_mv=768.81, wm_pg_k3_mv=751.81, wm_pg_k4_mv=735.3, track_pg_pred_mv=13.989, track_pu_pred_mv=19.243 |
 | read_snm | bitcell | ff_hot_low | Read static noise margin: 252.05 mV (at least 120), met on the schematic | snm_mv=252.05 |
 | read_snm | bitcell | ff_cold_high | Read static noise margin: 394.25 mV (at least 120), met on the schematic | snm_mv=394.25 |
 | read_snm | bitcell | ff_res_high | Read static noise margin: 329.4 mV (at least 120), met on the schematic | snm_mv=329.4 |
