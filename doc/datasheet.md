@@ -1,7 +1,19 @@
 # PEAT datasheet
 
-PEAT is a synchronous single-port SRAM of 32 words by 8 bits with a
-pseudo-low-temperature write screen. The array is drawn, and every figure of
+PEAT is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, built
+from hand-written transistor netlists, with a pseudo-low-temperature write
+screen. A tester at 25 C and 1.8 V weakens every write by a step of k VDD/96,
+either by lowering the wordline supply (pass-gate test) or by raising the write
+drivers' low bitline level (pull-up test), so that a cell which would fail to
+write at -40 C already fails on the warm tester. The step comes from a
+res_high_po ladder and one of two Miller buffers, which are off in normal
+mode.
+
+The macro holds a 16 by 16 array of 6T cells with a precharge row and a
+replica column, a row decoder with its wordline drivers on VWL, eight 2:1
+column multiplexers with latch sense amplifiers, eight write drivers on VBLL,
+the control logic and the step generator. Columns 2b and 2b+1 hold bit b, A0
+selects the column and A4..A1 the row. The array is drawn, and every figure of
 a testbench that holds the array comes from its extracted netlist (wire
 capacitance only). The periphery is the transistor-level schematic with
 estimated junction areas and wire loads.
@@ -36,6 +48,14 @@ write of the pattern and access runs is made at one of the two limits.
 | Hold of every input after CLK rises | 0.3 | | ns |
 | Clock to valid DOUT, worst corner | | 6 | ns |
 | Clock high and low time, test modes | 1 | | us |
+| TPG or TPU high to the first test write | 7 | | us |
+
+Clock to valid DOUT, from CLK at half VDD to the last DOUT bit at half VDD,
+on reads that flip every bit (access testbench, {{RUN}}):
+
+| Corner | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Clock to DOUT | {{access:tt}} ns | {{access:ss_cold}} ns | {{access:ff_hot}} ns | {{access:fs_cold}} ns | {{access:sf_hot}} ns |
 
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
@@ -72,56 +92,206 @@ after the wordline falls.
 | 1 | x | Pass-gate test | VDD (1 - k/96) from buffer_n | VSS through the footer |
 | 0 | 1 | Pull-up test | VDD through the header | k VDD/96 from buffer_p |
 
-The test pins must be set before clocking starts and held. A mode is entered
-at code 0 with the header or footer still on. About 2 us after TPG or TPU rises
-the header or footer lets go, and about 2.2 us later the rail steps to its code.
-The first test write must come at least 7 us after TPG or TPU rises, which
-covers the settling to 2 mV at code 7 at every corner (6.5 us at sf_hot). At
-code 0 the header or footer stays on. In either test mode the wordline stays high for the whole
+The test pins must be set before clocking starts and held, and TCODE should
+be set before TPG or TPU rises. A mode is entered at code 0 with the header or
+footer still on. About 2 us after TPG or TPU rises the header or footer lets
+go, and about 2.2 us later the rail steps to its code. At code 0 the header or
+footer stays on. In either test mode the wordline stays high for the whole
 high phase of CLK, so that a write is judged as the DC margin judges it. The
-screen runs at 25 C and 1.8 V with the fixed codes below and a slow clock.
+screen runs at 25 C and 1.8 V with the fixed codes below and a 2 us test
+clock.
 
 | Code | Value | Chosen by |
 |---|---|---|
-| k_PG | 2 | `make codes` at tt, 1.8 V |
-| k_PU | 2 | `make codes` at tt, 1.8 V |
+| k_PG | 3 | `make codes` at tt, 1.8 V |
+| k_PU | 3 | `make codes` at tt, 1.8 V |
+
+The first test write must come at least 7 us after TPG or TPU rises. On entry
+the rail passes its final level by at most {{entry_over}} mV at the codes in
+use and settles to within 2 mV of it in at most {{entry_settle}} us (entry
+testbench on the step testbench's loads, every corner at its own supply and
+temperature, {{RUN}}). At code 7, the largest step, the pass-gate rail passes
+its level by up to {{entry7_pg}} mV and the pull-up rail by up to
+{{entry7_pu}} mV at ff_hot, against the 20 mV that the design allows, so codes
+above the ones in use are not characterised for the screen.
+
+## The screen
+
+Each code is the lowest at which the 25 C test margin is at or below the
+-40 C normal margin, both for the nominal cell and for a marginal cell whose
+pass-gate threshold is raised until its -40 C margin is 8.9 mV, so the test is
+at least as harsh as the cold. The signed difference, test margin minus cold
+margin, is the guard window that this costs (tracking testbench at 1.8 V,
+{{RUN}}):
+
+{{SIGNED_TABLE}}
+
+A cell whose -40 C margin lies inside the window fails its test and would
+still have written at -40 C. The yield model turns the window into fractions
+of an accelerated population of 4,000 cells:
+
+{{MODEL_TABLE}}
+
+## March C- controller
+
+The screen is run by peat_march, a synthesisable SystemVerilog controller on
+the 50 MHz system clock. It runs March C- over the 32 words, first on the
+background 0x00 and then on 0x55:
+
+{up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; up r0}
+
+w0 writes the background and w1 its inverse, so every run makes 640 accesses.
+The controller drives every macro pin from its own registers, including CLK,
+which it divides from the system clock.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | System clock, 50 MHz |
+| rst_n | in | Synchronous reset, active low. Every output is 0 after it. |
+| start | in | Starts a run when sampled high while busy is low |
+| test_pg, test_pu | in | Mode, sampled with start. Both low is normal mode, test_pg wins over test_pu. |
+| busy | out | High from start to done |
+| done | out | Set at the end of a run and held until the next start |
+| pass | out | Set at start and cleared by the first miscompare. Valid while done is high. |
+| fail_address[4:0] | out | Word of the first miscompare |
+| fail_bit[2:0] | out | Lowest failing bit of that word |
+| macro_clk | out | Macro CLK |
+| macro_ce, macro_we, macro_a[4:0], macro_din[7:0] | out | Macro CE, WE, A4..A0 and DIN7..DIN0 |
+| macro_dout[7:0] | in | Macro DOUT7..DOUT0 |
+| macro_tpg, macro_tpu, macro_tcode[2:0] | out | Macro TPG, TPU and TCODE2..TCODE0 |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| K_PG | 3 | Code driven on TCODE in the pass-gate test |
+| K_PU | 3 | Code driven on TCODE in the pull-up test |
+| TEST_HALF_CYCLES | 50 | Test-mode CLK high and low time, in system cycles (1 us) |
+| SETTLE_CYCLES | 350 | Wait after TPG or TPU rises, in system cycles (7 us) |
+
+The default codes must be the ones that `make codes` chose. The testbench reads
+the chosen codes and fails if TCODE differs from them.
+
+### A screen run
+
+In normal mode the macro CLK runs at 25 MHz (40 ns period, 20 ns high and low).
+In either test mode it runs at the 2 us test period with 1 us high and low.
+CE, WE, A and DIN change on the falling edge of the macro CLK, so they meet
+the 0.8 ns setup and 0.3 ns hold with half a macro period to spare. DOUT of a
+read is compared at the next falling edge, 20 ns or 1 us after the rising
+edge, well after the 6 ns clock-to-output limit. On reads DIN carries the
+expected word, which the macro ignores.
+
+A test-mode run goes as follows:
+
+- TCODE is set when start is taken, and TPG or TPU rises one cycle later, so
+  the code is static when the mode is entered.
+- The controller waits SETTLE_CYCLES with CLK low, sets up the first write and
+  raises CLK half a test period later. The first write is therefore 7.98 us
+  after TPG or TPU rises.
+- The 640 accesses follow, one a CLK period. The first miscompare latches
+  fail_address and fail_bit, and the run continues to the end.
+- CE falls with the last falling edge, TPG and TPU fall one cycle later, and
+  done rises. TCODE keeps its value until the next start.
+
+A normal-mode run is the same without TCODE, TPG, TPU and the wait.
+
+| Mode | System cycles, start to done | Duration |
+|---|---|---|
+| Normal | 1,283 | 25.7 us |
+| Pass-gate or pull-up test | 64,352 | 1.287 ms |
+
+The cycle counts are printed by the testbench (`bash tb/run.sh`, log in
+build/march/bench.log). A full screen of both test modes takes 2.57 ms.
+
+### Verification
+
+The testbench (`make march`) runs the controller against a behavioural model
+of the macro at 25 C and at -40 C. The model flags every setup or hold
+violation, a clock high or low time below the normal-mode or test-mode
+minimum, a write less than 7 us after TPG or TPU rose, a test pin that moves
+while CLK is high and a TCODE change in a test mode. Its DOUT is unknown from
+each read edge until 6 ns later. A checker compares every access with March
+C- element by element (operation, address order and write data), because an
+address counter that skips a word in a down element passes a clean memory and
+every cell fault. The model's cells can be set to fail to write only in the
+pass-gate test, only in the pull-up test or only at -40 C, or to stick at 0 or
+1. A cell that fails to write keeps its old value.
+
+| Case | Normal, 25 C | Pass-gate | Pull-up | Normal, -40 C |
+|---|---|---|---|---|
+| Clean memory | pass | pass | pass | pass |
+| Pass-gate-only cell, word 12 bit 3 | pass | 12, bit 3 | pass | not run |
+| Pull-up-only cell, word 19 bit 6 | pass | pass | 19, bit 6 | not run |
+| Cold-only cell, word 5 bit 1 | pass | not run | not run | 5, bit 1 |
+| Marginal cell (all three), word 26 bit 4 | pass | 26, bit 4 | 26, bit 4 | 26, bit 4 |
+| Stuck at 0, word 31 bit 0 | 31, bit 0 | 31, bit 0 | 31, bit 0 | not run |
+| Stuck at 1, word 0 bit 7 | 0, bit 7 | 0, bit 7 | 0, bit 7 | not run |
+| Stuck cells at 9.1, 9.6 and 20.3 | 9, bit 1 | not run | not run | not run |
+
+With both TPG and TPU requested, the pass-gate-only cell is found as in the
+pass-gate test. The bench prints `failures`, the sum of wrong reports, stream
+errors and model violations. The reset test starts Icarus with every signal
+unknown, applies the reset, runs one screen in each mode and prints
+`unknown_outputs`, the number of output bits that are X or Z in any cycle
+after the first reset edge. Both are 0 with the codes at k_PG = 3 and k_PU = 3
+(`signoff sim signoff/peat.toml march --corner tt`).
 
 ## Measured figures
 
-The figures come from the CI run of 23 December 2026 on a fresh clone of commit 9e56662
-(`signoff run signoff/peat.toml`), with the extracted array in every
-testbench that holds it, unless another run is named.
+{{FIGURES}}
 
-| Figure | Condition | Value | Run |
-|---|---|---|---|
-| Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
-| Clock to valid DOUT | tt | 2.15 ns | access, tt |
-| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
-| Pattern bit errors | every corner | 0 | pattern, five corners |
-| Supply current, alternating write and read at 50 MHz | tt | 96.1 uA | supply, tt |
-| Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
-| Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
-| Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
-| Step error, every code and both buffers | 25 C, 1.8 V, worst section fs | 0.23 mV | step, five corners |
-| Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
-| Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
-| DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
-| Test rail overshoot on entry, codes in use | tt | 0.01 and 0.47 mV | screen, tt |
-| Test rail settling to 2 mV after TPG or TPU rises | tt, codes in use | 4.57 and 4.67 us | screen, tt |
-| Test rail settling to 2 mV, code 7 | sf_hot (slowest) | 6.5 us | hand runs on the step bench loads |
-| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.16 mV | screen, tt |
-| Step generator current, normal mode | tt | 0.0003 uA | step, tt (hand run) |
-| Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt (hand run) |
+{{SPLITS}}
+
+## Area
+
+| Item | Size | Area |
+|---|---|---|
+| Bitcell | 5.1 x 3.0 um | 15.3 um2 |
+| 16 x 16 cells | 81.6 x 48.0 um | 3,917 um2 |
+| Array with taps, replica column and precharge row | 89.73 x 53.82 um | 4,829 um2 |
+| March C- controller, placed and routed on sky130_fd_sc_hd | {{flow_die}} | {{flow_area}} |
+
+The periphery is not drawn.
 
 ## Plots
+
+![Write margin against temperature](plots/margin_temperature.png)
+
+The normal-mode margin of the nominal cell rises with temperature, by 37 mV
+from -40 C to 25 C at tt (bitcell testbench, `make plots`). At 25 C both test
+modes at code 3 bring it below its -40 C value (dashed, from the codes run).
 
 ![Write margin against test code](plots/screen_codes.png)
 
 The margins at every code come from the codes testbench at tt and 1.8 V
-(`make codes`, which also draws this plot with `scripts/plot_codes.py`), for the
-nominal cell and for a marginal cell whose normal margin at -40 C is 8.9 mV.
-The dashed lines are the normal margins at -40 C. The pass-gate margin falls by
-about 17 mV a code and the pull-up margin by about 16 mV a code. At code 2 the
-pass-gate margins lie 3.2 mV (nominal) and 6.6 mV (marginal) above the cold
-margins, and the pull-up margins 6.8 and 3.8 mV above them, so k_PG = 2 and
-k_PU = 2.
+(`make codes`, which also draws this plot), for the nominal cell and for the
+marginal cell. The dashed lines are the normal margins at -40 C. The
+pass-gate margin falls by about 17 mV a code and the pull-up margin by about
+16 mV a code. Code 3 is the first at which both cells' test margins lie below
+their cold margins in both modes.
+
+![Step error against code](plots/step_error.png)
+
+The step error of both buffers at every code and corner, at 25 C and 1.8 V
+(step testbench, `make plots`).
+
+![Read access](plots/read_access.png)
+
+A read of a 1 on bit 0 at tt with the extracted array (access testbench,
+`make plots`). The replica trips, SAE fires and DOUT follows about 2 ns after
+CLK. The low bitline still falls to near 0 V because the wordline needs about
+300 ps to fall after the trip.
+
+![Read butterfly](plots/read_butterfly.png)
+
+The two half-cell transfer curves under read conditions at tt (read_snm
+testbench, `make plots`).
+
+{{MODEL_PLOT}}
+
+![Array layout](plots/array_layout.png)
+
+![Cell close-up](plots/cell_closeup.png)
+
+A 2 x 2 block of cells and a tap row from the same GDS (`make layout_plot`).
