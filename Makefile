@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists layout layout_plot pattern codes crossings test unit signoff pending clean
+.PHONY: all netlists layout layout_plot pattern codes crossings model test unit signoff pending clean
 
 all: netlists
 
@@ -29,6 +29,12 @@ codes: netlists
 	$(PYTHON) scripts/codes.py
 	$(PYTHON) scripts/plot_codes.py
 	$(PYTHON) scripts/gen_benches.py
+
+# Yield model at the five corners, two at a time, with its table and plot; not run in CI.
+model:
+	$(PYTHON) model/gen_slice.py
+	$(PYTHON) scripts/model_corners.py
+	$(PYTHON) scripts/plot_model.py tt
 
 # Shortest bench of each block at the crossings the locked corners leave out; not run in CI.
 crossings: netlists

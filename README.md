@@ -70,7 +70,7 @@ in both columns.
 | Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
 | Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.17 mV (ss_cold) | 6.24 mV (ss_cold) |
 | Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt | no wires |
-| Yield model agreement, overscreen | 15 mV, 2 % | not built | not built |
+| Yield model agreement, signed difference, overscreen | 15 mV, 3 mV, 2 % | 0.34 mV (ff_hot), 0.60 mV (ff_hot), 0 % (model bench on the schematic, `make model`, commit of 23 December 2026 after 2e10dd8) | same bench |
 | March C- controller, bench, flow | | not built | not built |
 
 Supply at tt is 96.1 uA: control 41.2 uA, array and precharge 28.5 uA, write
@@ -206,6 +206,27 @@ The pull-up margin is WM_N(25 C) - [V_low(k) - V_low(0)], with V_low taken
 while the other seven bits are written and the measured cell is held at its
 flip-point storage voltage, so that its bitline carries the current of a cell
 still deciding at both codes.
+
+### Yield model
+
+The yield model (`model/`, numpy only) is one command bench, `model`, with one ngspice
+session a corner. Its inputs come from DC sweeps on a one-column slice (one row driver,
+the cell under test among 15 neighbours with their wordlines low, the column
+multiplexer and the write driver) on which the bench sets VWL and VBLL itself: WM_N at
+25 C and -40 C, WM_PG at VWL = VDD (1 - k/96), and V_low with the cell held at its flip
+point at VBLL = 0 and k VDD/96, each on a grid of pass-gate shifts around the shift
+that puts WM_N(-40 C) at zero, and again at 1.62 V and 1.98 V. The sensitivities to
+the other five devices are central differences of one kit sigma at that shift. Each
+device's sigma is the kit's Pelgrom term from its W and L.
+
+The population is 4,000 cells at seed 2612 with the kit's mismatch on every device and
+a half-normal draw on the pass gate on BL, scaled so that its 90th percentile is the
+zero-margin shift. The agreement runs the eight cells nearest zero -40 C margin through
+a second slice on peat_stepgen, with the pins driven and the codes from
+`benches/screen_codes.sp`, all cells of one mode in one DC sweep. `make model` runs the
+five corners and draws `doc/plots/model_margins.png`.
+
+![Yield model](doc/plots/model_margins.png)
 
 ### Read timing from the replica bitline
 
