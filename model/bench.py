@@ -48,10 +48,13 @@ class Expect:
         return y1 + (y1 - y0) / (x1 - x0) * (shift - x1)
 
     def add(self, name, shift, value):
-        self.points.setdefault(name, []).append((shift, value))
+        points = self.points.setdefault(name, [])
+        if points and points[-1][0] == shift:
+            points.pop()
+        points.append((shift, value))
 
 
-def zero_shift(rails):
+def zero_shift(rails, expect, k_pg):
     """Pass-gate shift (V) that puts the -40 C normal margin at zero, by secant steps."""
     rails.rails(NOMINAL)
     points, shift, expected = [], 0.0, None
@@ -59,6 +62,8 @@ def zero_shift(rails):
         rails.shift({slices.PASS_GATE: shift})
         margin = rails.margin(-40, expected)
         points.append((shift, margin))
+        if shift == 0.0:
+            seed(expect, margin, k_pg)
         if abs(margin) < 0.004:
             return shift
         if len(points) == 1:
@@ -68,6 +73,22 @@ def zero_shift(rails):
             shift = x1 - y1 * (x1 - x0) / (y1 - y0)
         expected = 0.0
     raise SimulationError("no zero-margin shift found")
+
+
+# Rough offsets from the nominal cell's -40 C margin (V), and the margin lost for each
+# pass-gate code, which only place the first fine windows; a margin outside its window
+# is searched for again.
+SEEDS = {"n_m40": 0.0, "n_25": 0.037, "n_m40_1v62": -0.128, "n_25_1v62": -0.091,
+         "n_m40_1v98": 0.132, "n_25_1v98": 0.169}
+CODE_LOSS = 0.017
+
+
+def seed(expect, cold, k_pg):
+    for name, offset in SEEDS.items():
+        expect.add(name, 0.0, cold + offset)
+    expect.add("pg_k", 0.0, cold + 0.037 - CODE_LOSS * k_pg)
+    expect.add("pg_km1", 0.0, cold + 0.037 - CODE_LOSS * (k_pg - 1))
+    expect.add("pg_k_1v62", 0.0, cold - 0.091 - CODE_LOSS * 0.9 * k_pg)
 
 
 def grid_margins(rails, shift, codes, expect, vlows):
@@ -233,10 +254,10 @@ def main():
         read = slices.ReadCell(session, read_deck)
 
         # GRID OF PASS-GATE SHIFTS
-        zero = zero_shift(rails)
+        expect, vlows, grid = Expect(), {}, {}
+        zero = zero_shift(rails, expect, k_pg)
         shifts = np.array([max(0.0, zero + offset) for offset in GRID_OFFSETS])
         shifts = np.concatenate([[0.0, 0.45 * zero], shifts[shifts > 0.5 * zero]])
-        expect, vlows, grid = Expect(), {}, {}
         for shift in shifts:
             for name, value in grid_margins(rails, shift, codes, expect, vlows).items():
                 grid.setdefault(name, []).append(value)

@@ -92,8 +92,10 @@ def row_driver():
 
 # The stepgen's test-mode operating point needs more iterations than the default.
 # The step generator's buffers need more iterations than the default at their operating
-# point, and gmin of 1e-10 S stops continuation failures in the pull-up test.
-OPTIONS = ".option itl1=500 itl2=200 gmin=1e-10"
+# point. gmin of 1e-10 S and 100 pS from every node to ground keep its idle buffer's nodes
+# defined, without which a DC sweep in a test mode falls into gmin stepping at most points
+# (sf section). Either moves a margin by less than 2 uV.
+OPTIONS = ".option itl1=500 itl2=200 gmin=1e-10 rshunt=1e10"
 
 
 def rails_slice():

@@ -98,7 +98,7 @@ class Slice(Circuit):
         start = self._source(top, self.vdd + ARM)
         arm_end = self._source(top, self.vdd)
         lines = self.session.run([
-            f"alter vtop dc={top:.6f}",
+            f"setcirc {self.index}", f"option temp={self.temp:g}", f"alter vtop dc={top:.6f}",
             f"dc vx {start:.6f} {bottom:.6f} {-step:.6g}",
             f"meas dc q_armed find {CELL_Q} at={arm_end:.6f}",
             f"let q_end = {CELL_Q}[length({CELL_Q}) - 1]",
@@ -122,7 +122,7 @@ class Slice(Circuit):
 
     def margin(self, temp, expected=None):
         """Bitline write margin (V): the fine window around the expected flip, found first if need be."""
-        self.select(temp)
+        self.temp = temp
         above = below = FINE_ABOVE
         for _ in range(4):
             if expected is None:
@@ -169,7 +169,7 @@ class RailsSlice(Slice):
         self.alter(vdd=vdd, vwlset=vdd if vwl is None else vwl, vbllset=vbll)
 
 
-SEGMENT_POINTS = 128        # DC points for each cell of a table sweep, 82 of them in its window
+SEGMENT_POINTS = 100        # DC points for each cell of a table sweep, 64 of them in its window
 TABLE_WINDOW = 0.018        # V, first window, from 10 mV above the model's margin
 TABLE_ABOVE = 0.010
 WINDOW_START = 0.36         # part of each cell's unit of U where its window starts
