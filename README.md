@@ -70,7 +70,7 @@ in both columns.
 | Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
 | Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.17 mV (ss_cold) | 6.24 mV (ss_cold) |
 | Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt | no wires |
-| Yield model agreement, signed difference, overscreen | 15 mV, 3 mV, 2 % | 0.34 mV (ff_hot), 0.60 mV (ff_hot), 0 % (model bench on the schematic, `signoff sim signoff/peat.toml model --corner C` on commit 2e10dd8, 23 December 2026) | same bench |
+| Yield model agreement, signed difference, overscreen | 15 mV, 3 mV, 2 % | 0.52 mV (ss_cold), 0.74 mV (ss_cold), 0 % at k_PG = k_PU = 2 (model bench on the schematic, `make model` on commit d862cc5, 23 December 2026) | same bench |
 | March C- controller, bench, flow | | not built | not built |
 
 Supply at tt is 96.1 uA: control 41.2 uA, array and precharge 28.5 uA, write
