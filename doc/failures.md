@@ -75,3 +75,13 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The close-up script failed on `Layout.top_cell()` once the close-up cell made a second top cell. The array's top cell is now taken before the close-up cell is made.
 - ORFS read the SDC's 20 ns period as 20 ps for ABC, so ABC_CLOCK_PERIOD_IN_PS is set to 20000 in the flow's configuration.
 
+## Yield model
+
+- Under signoff's start-up file (`ngbehavior=hsa`) the slice's behavioural bitline sources were not evaluated as written, the deck's `.option` line was ignored, and nearly every DC point fell into gmin stepping (10 s a margin instead of 0.2 s). The model bench unsets the mode in its own ngspice session, and its margins agree with the other mode's within 5 uV.
+- A DC operating point of peat_stepgen in a test mode needed true gmin stepping from scratch, about 4 s each time. The slice now takes node sets from an operating point of the step generator alone, each buffer's nodes from its own mode.
+- The idle buffer's floating nodes made DC continuation fail at many points at sf_hot, and the bench took 132 CPU seconds there. A gmin of 1e-10 and 100 pS from every node to ground, which move a margin by under 2 uV, brought it to 82 to 88 s.
+- Large bitline steps near the fold (190 mV, then 17 mV) threw cells to the written state early, up to 150 mV off. The sweeps walk the last 40 to 60 mV above each window in steps of about 3 mV.
+- ngspice's `pwl()` in a B-source extends its last segment, so the other bitline of the last tail cell went to 19 V. Every table now ends flat.
+- A slip in the step path moves a tail cell's margin out of its first window, so the bench searches again in a wide window and then a fine one, rather than failing the run.
+- Adding k VDD/96 to V_low(0) overstated the pull-up level by 2.3 mV at code 2 (the write path passes 35.2 of a 37.5 mV step), most of the 3 mV budget of the signed row. The model measures V_low(k) with the bench setting VBLL at k VDD/96 instead.
+
