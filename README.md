@@ -38,59 +38,63 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 ## Results
 
 The figures below are from the CI run of 23 December 2026 on a fresh clone of
-commit 9e56662 (`bash .ci/run`, which calls `make test`); the run on commit
-3640e41, whose decks are the same, gave the same figures. Every bench that
-holds the array simulated the extracted array (the drawn layout with its wire
-capacitance), and the periphery is the schematic. The right-hand column is the
-same tree with the schematic array, which carries no wire capacitance at all
-(`signoff sim signoff/peat.toml pattern access tracking step screen supply standby loop read_snm --schematic --samples 0 -j 5 --out build/signoff/schematic`
-on commit cb681ae, whose circuits are those of 3640e41; its access bench
-still had an idle cycle before the first write, its screen bench took a 10 ns
-step, and its tracking bench waited out the real test-mode entry). Mismatch rows were not run on the schematic array.
-Benches that hold no array (read SNM, step, loop, screen) give the same figure
-in both columns.
+commit 47da46b (`bash .ci/run`, which calls `make test`): SIGNOFF PASS for the
+array configuration and for the macro, in 26.3 minutes and 157.3 CPU-minutes
+on 8 cores. Every bench that holds the array simulated the extracted array
+(the drawn layout with its wire capacitance), and the periphery is the
+schematic. The model's figures are the yield model's, with its inputs from
+transistor sweeps on a one-column slice at the same corner.
 
-| Row | Limit | Extracted array, worst corner | Schematic array, no wires |
-|---|---|---|---|
-| Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) | 0 at all five corners |
-| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt | 3.17 ns (ss_cold), 1.90 ns at tt |
-| Read errors, access bench and 20 mismatch samples | 0 | 0 | 0 (nominal corners only) |
-| Split at SAE, access bench | at least 100 mV (plan) | 418 mV (ss_cold); 409 mV worst of 20 samples (fs_cold) | 330 mV (sf_hot) |
-| Read SNM | at least 120 mV | 226.6 mV (sf_hot) | same bench |
-| Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) | same bench |
-| Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) | same bench |
-| Step error, mean + 3 sigma, 20 samples | at most 8 mV | 4.48 mV (tt) | same bench |
-| Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) | same bench |
-| Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) | same bench |
-| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) | same bench |
-| Supply current, 50 MHz | at most 100 uA | 96.1 uA (tt) | 74.8 uA |
-| Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) | 1.07 uA |
-| Screen errors, both modes, weak cells caught | 0, 2 | 0, 2 (tt) | same bench |
-| Test rail against its nominal level | at most 2 mV | 0.16 mV (tt) | 0.15 mV (10 ns step) |
-| Tracking, pass-gate test, k_PG = 2 | within 40 mV | 7.07 mV (sf_hot), and 8.77 mV at ss_cold outside the row | 7.07 mV (sf_hot) |
-| Tracking, pull-up test, k_PU = 2 | within 40 mV | 6.17 mV (ss_cold) | 6.24 mV (ss_cold) |
-| Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt | no wires |
-| Yield model agreement, signed difference, overscreen | 15 mV, 3 mV, 2 % | 0.52 mV (ss_cold), 0.74 mV (ss_cold), 0 % at k_PG = k_PU = 2 (model bench on the schematic, `make model` on commit d862cc5, 23 December 2026) | same bench |
-| March C- controller, bench, flow | | not built | not built |
+| Row | Limit | Worst corner, extracted array |
+|---|---|---|
+| Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) |
+| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt |
+| Read errors, access bench and 20 mismatch samples | 0 | 0 |
+| Split at SAE, access bench | at least 100 mV (plan) | 418 mV (ss_cold), 409 mV worst of 20 samples (fs_cold) |
+| Read SNM | at least 120 mV | 226.6 mV (sf_hot) |
+| Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) |
+| Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) |
+| Step error, mean + 3 sigma, 20 samples | at most 8 mV | 4.48 mV (tt) |
+| Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) |
+| Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) |
+| DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) |
+| Supply current, 50 MHz | at most 100 uA | 96.1 uA (tt) |
+| Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) |
+| Tracking, pass-gate test, k_PG = 3 | within 40 mV | 13.95 mV (fs_cold), 13.75 mV (sf_hot) |
+| Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.71 mV (ss_cold) |
+| Screen errors, both modes, at tt | 0 | 0, with both weak cells caught and both good cells written |
+| Test rail against its nominal level, 2 us test clock | at most 2 mV | 0.13 mV (tt) |
+| Rail past its final level on entry, codes in use | at most 20 mV (plan) | 3.42 mV (ff_hot) |
+| Model against transistors, each margin of 8 tail cells | at most 15 mV | 0.57 mV (ss_cold) |
+| Model against transistors, signed test-minus-cold difference | at most 3 mV | 0.79 mV (ss_cold) |
+| Overscreened fraction (stretch), model | at most 2 % | 1.08 % (fs_cold), 0.68 % (sf_hot) |
+| March C- bench failures, reset test unknown outputs | 0, 0 | 0, 0 |
+| Controller flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 10.11 ns, 0.17 ns |
+| Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt |
+
+The four planted faults (a swapped data bit in the access bench, a dropped via
+in the replica column of the layout, TCODE1 and TCODE2 swapped in the step
+generator's decode, and a March down element that skips word 0) were each
+caught in the same run.
 
 Supply at tt is 96.1 uA: control 41.2 uA, array and precharge 28.5 uA, write
 drivers 10.7 uA, sense and output 6.6 uA, wordline rail and step generator
-4.6 uA, and decoder 4.4 uA. The wires of the drawn array cost 21 uA against the
-schematic array (74.8 uA), most of it in the bitlines (13.6 against 28.5 uA in
-the array group). Reads still take every bitline of the row to near 0 V,
-because the wordline needs about 400 ps to fall after the replica trips while
-a bitline falls at about 5.5 mV/ps. The architecture's target of 85 uA is not
-reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense
+4.6 uA, and decoder 4.4 uA. Reads still take every bitline of the row to near
+0 V, because the wordline needs about 400 ps to fall after the replica trips
+while a bitline falls at about 5.5 mV/ps. The architecture's target of 85 uA
+is not reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense
 0.25 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
 decoder 0.09 uA.
 
-On entering a test mode the rail passes its final level by 0.01 mV (pass-gate)
-and 0.47 mV (pull-up) and settles to 2 mV in 4.57 and 4.67 us at tt (screen
-bench, 50 ns step). At code 7 the pass-gate rail passes its level by 20.7 mV at
-ff_hot (hand run on the step bench loads), against 20 mV, so that case is open.
+The same tree with the schematic array, which carries no wire capacitance at
+all, was last run on commit cb681ae (`signoff sim signoff/peat.toml pattern access tracking step screen supply standby loop read_snm --schematic --samples 0 -j 5 --out build/signoff/schematic`,
+before the codes moved to 3, which the normal-mode benches do not use): 0 pattern errors at every corner,
+clock to DOUT 3.17 ns at ss_cold and 1.90 ns at tt, supply 74.8 uA and
+standby 1.07 uA. The wires of the drawn array cost 21 uA of supply, most of
+it in the bitlines (13.6 against 28.5 uA in the array group).
 
 The tracking bench was also run with 20 mismatch samples at tt outside CI,
-on the tree of 22 December, with its 5 ns sweep step and the real test-mode entry
+on the tree of 22 December, at the codes then in use (2 and 2), with its 5 ns sweep step and the real test-mode entry
 (`signoff sim signoff/peat.toml tracking --corner tt --samples 20 -j 3 --out build/signoff/tracking_mc`,
 22 December 2026). track_pg is 6.53 +- 1.18 mV (4.63 to 8.83 mV), set by the
 marginal cell in every sample. track_pu is 10.05 +- 8.33 mV (4.68 to
@@ -98,8 +102,8 @@ marginal cell in every sample. track_pu is 10.05 +- 8.33 mV (4.68 to
 cell's cold loss ranges from -3.3 to 37.6 mV (mean 31.9, sd 12.9), so where it
 is small the pull-up test over-stresses that cell, while the marginal cell's
 cold loss stays at 38.6 +- 0.4 mV. Every sample is within the 40 mV row. The
-yield model has to carry the nominal cell's cold loss as a random quantity,
-not a constant. (An earlier run of 14 samples on the 2 ns step gave the same
+yield model carries that spread through each cell's sensitivities to the
+other five devices. (An earlier run of 14 samples on the 2 ns step gave the same
 picture.)
 
 The crossings of the specification's ranges that the locked corners leave out
@@ -258,6 +262,45 @@ a second slice on peat_stepgen, with the pins driven and the codes from
 `benches/screen_codes.sp`, all cells of one mode in one DC sweep. `make model` runs the
 five corners and draws `doc/plots/model_margins.png`.
 
+The draw is half-normal (weaker pass gates only). Its scale is 531 mV
+(fs_cold) to 685 mV (sf_hot), so that 9.6 to 9.7 % of the cells fail to write
+at -40 C, and its density at the zero-margin shift is 0.038 to 0.049 % of the
+population per mV of -40 C margin. At the codes in use (3 and 3) and one step
+milder (2 and 2), the model bench of the CI run above gives:
+
+| Corner | PG under / over, k = 3 | PG window | PU under / over, k = 3 | PU window | PG under, k = 2 | PU under, k = 2 |
+|---|---|---|---|---|---|---|
+| tt | 0 / 0.60 % | 9.0 mV | 0 / 0.83 % | 13.9 mV | 0.30 % | 0.18 % |
+| ss_cold | 0 / 0.53 % | 6.9 mV | 0 / 0.93 % | 12.6 mV | 0.30 % | 0.23 % |
+| ff_hot | 0 / 0.73 % | 10.7 mV | 0 / 0.80 % | 15.0 mV | 0.15 % | 0.03 % |
+| fs_cold | 0 / 0.80 % | 9.7 mV | 0 / 1.08 % | 14.0 mV | 0.20 % | 0.10 % |
+| sf_hot | 0 / 0.50 % | 8.5 mV | 0 / 0.68 % | 13.9 mV | 0.33 % | 0.18 % |
+
+The window is the band of -40 C margin that the test rejects although the
+cell writes cold. At k = 2 it is negative (-2.3 to -8.6 mV), so cells escape.
+The window times the density reproduces the counted overscreen within about a
+third (0.38 against 0.60 % in the pass-gate test at tt). No cell of the
+population fails a read (nominal read SNM 227 to 412 mV, model sigma about
+14 mV).
+
+A conventional screen, VDD lowered at 25 C with no step, needs 50.9 mV
+(ff_hot) to 60.4 mV (ss_cold) of supply drop to catch every -40 C failure, and
+at its own corner's drop it rejects no good cell. The reference talk's 140 mV
+and 3.0 % against 10 mV and 0.7 % is therefore not reproduced here. This cell's
+cold loss is the same at every process section (37 mV), which is what lets a
+code fixed at tt track, and it lets a VDD drop track as well. What the
+conventional screen still needs is a drop chosen at each corner, while the
+codes are fixed at tt. A single drop has to be the largest (60.4 mV), and
+that is 9.5 mV of supply more than ff_hot needs. The model does not compute
+the overscreen of that fixed drop. The PLT screen's own overscreen comes from
+the coarse code step (17 mV of margin a code), not from process tracking.
+
+The screen runs at 1.8 V while the radio runs cold down to 1.62 V. Against
+-40 C at 1.62 V, where 14.9 to 16.9 % of the population fails, the screen at
+25 C and 1.8 V misses 4.4 to 6.4 % of the cells in either mode. The same codes
+run at 25 C and 1.62 V miss none at any corner, so the tester must run the
+screen at the lowest supply.
+
 ![Yield model](doc/plots/model_margins.png)
 
 ### Read timing from the replica bitline
@@ -303,7 +346,18 @@ TPU rises, once the buffer is up at -40 C, and move the tap multiplexer from
 code 0 to the code about 2.2 us later. The loop then follows a step of
 k VDD/96 from a rail it already holds. Everything resets at once when the mode
 ends. The tester must wait 7 us after raising TPG or TPU before the first
-write, which covers the settling at every corner at code 7.
+write, which covers the settling to 2 mV at every corner, at the codes in use
+(6.66 us at most, sf_hot) and at code 7 (6.59 us at most, ss_cold).
+
+The entry testbench (benches/entry.sp, on the step testbench's loads) enters
+both modes at the codes in use and again at code 7, each set from its own
+operating point, with TCODE set ahead of the mode pin as a tester sets it.
+At the codes in use the rail passes its final level by at most 3.4 mV
+(pull-up, ff_hot). At code 7 it passes by 20.6 mV (pass-gate) and 22.5 mV
+(pull-up) at ff_hot, over the 20 mV that the design allows, and by 15.7 mV at
+most at the other corners (`signoff sim signoff/peat.toml entry` at each
+corner, 23 December 2026). Code 7 is not used by the screen, and the case is
+listed as open.
 
 ### Screen timing
 

@@ -51,11 +51,11 @@ write of the pattern and access runs is made at one of the two limits.
 | TPG or TPU high to the first test write | 7 | | us |
 
 Clock to valid DOUT, from CLK at half VDD to the last DOUT bit at half VDD,
-on reads that flip every bit (access testbench, {{RUN}}):
+on reads that flip every bit (access testbench, CI run of commit 47da46b, 23 December 2026):
 
 | Corner | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Clock to DOUT | {{access:tt}} ns | {{access:ss_cold}} ns | {{access:ff_hot}} ns | {{access:fs_cold}} ns | {{access:sf_hot}} ns |
+| Clock to DOUT | 2.15 ns | 3.51 ns | 1.52 ns | 2.73 ns | 2.58 ns |
 
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
@@ -107,13 +107,13 @@ clock.
 | k_PU | 3 | `make codes` at tt, 1.8 V |
 
 The first test write must come at least 7 us after TPG or TPU rises. On entry
-the rail passes its final level by at most {{entry_over}} mV at the codes in
-use and settles to within 2 mV of it in at most {{entry_settle}} us (entry
+the rail passes its final level by at most 3.4 mV at the codes in
+use and settles to within 2 mV of it in at most 6.66 us (entry
 testbench on the step testbench's loads, every corner at its own supply and
-temperature, {{RUN}}). At code 7, the largest step, the pass-gate rail passes
-its level by up to {{entry7_pg}} mV and the pull-up rail by up to
-{{entry7_pu}} mV at ff_hot, against the 20 mV that the design allows, so codes
-above the ones in use are not characterised for the screen.
+temperature, CI run of commit 47da46b, 23 December 2026). At code 7, the largest step, the pass-gate rail passes
+its level by up to 20.6 mV and the pull-up rail by up to
+22.5 mV at ff_hot, against the 20 mV that the design allows. The screen
+does not use code 7, and that case is open.
 
 ## The screen
 
@@ -122,15 +122,49 @@ Each code is the lowest at which the 25 C test margin is at or below the
 pass-gate threshold is raised until its -40 C margin is 8.9 mV, so the test is
 at least as harsh as the cold. The signed difference, test margin minus cold
 margin, is the guard window that this costs (tracking testbench at 1.8 V,
-{{RUN}}):
+CI run of commit 47da46b, 23 December 2026):
 
-{{SIGNED_TABLE}}
+| Corner | Pass-gate, nominal | Pass-gate, marginal | Pull-up, nominal | Pull-up, marginal |
+|---|---|---|---|---|
+| tt | -13.7 mV | -9.1 mV | -9.3 mV | -13.9 mV |
+| fs_cold | -14.0 mV | -9.4 mV | -9.6 mV | -18.0 mV |
+| sf_hot | -13.8 mV | -9.0 mV | -9.7 mV | -9.8 mV |
+| ss_cold | -13.7 mV | -6.6 mV | -10.1 mV | -14.7 mV |
+
+The tt row is from the codes run that chose the codes (`make codes`), the
+others from the CI run. Every value is negative, so for both cells each test
+is harsher than the cold at every judged corner.
 
 A cell whose -40 C margin lies inside the window fails its test and would
 still have written at -40 C. The yield model turns the window into fractions
 of an accelerated population of 4,000 cells:
 
-{{MODEL_TABLE}}
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Cells failing at -40 C, 1.8 V | 9.7 % | 9.7 % | 9.6 % | 9.7 % | 9.7 % |
+| Underscreened, either mode, k = 3 | 0 | 0 | 0 | 0 | 0 |
+| Overscreened, pass-gate test, k = 3 | 0.60 % | 0.53 % | 0.73 % | 0.80 % | 0.50 % |
+| Overscreened, pull-up test, k = 3 | 0.83 % | 0.93 % | 0.80 % | 1.08 % | 0.68 % |
+| Guard window, pass-gate / pull-up, k = 3 | 9.0 / 13.9 mV | 6.9 / 12.6 mV | 10.7 / 15.0 mV | 9.7 / 14.0 mV | 8.5 / 13.9 mV |
+| Underscreened, pass-gate / pull-up, k = 2 | 0.30 / 0.18 % | 0.30 / 0.23 % | 0.15 / 0.03 % | 0.20 / 0.10 % | 0.33 / 0.18 % |
+| Conventional screen, VDD drop to catch every cold failure | 56.3 mV | 60.4 mV | 50.9 mV | 56.1 mV | 58.5 mV |
+| Cells failing at -40 C, 1.62 V | 15.8 % | 16.3 % | 15.4 % | 16.9 % | 14.9 % |
+| Underscreened against 1.62 V, screen at 1.8 V, PG / PU | 5.5 / 5.3 % | 6.1 / 5.7 % | 5.0 / 5.0 % | 6.4 / 6.1 % | 4.6 / 4.5 % |
+| Underscreened against 1.62 V, screen at 1.62 V | 0 | 0 | 0 | 0 | 0 |
+| Model against transistors, worst margin / signed difference | 0.51 / 0.46 mV | 0.57 / 0.79 mV | 0.28 / 0.28 mV | 0.34 / 0.57 mV | 0.54 / 0.28 mV |
+
+The figures come from the model bench of the same CI run. The accelerated
+draw on the pass-gate threshold is half-normal, with a density of 0.038 to
+0.049 % of the cells per mV of -40 C margin at the zero-margin shift, so a
+guard window of 10 mV costs about 0.4 %. The conventional screen needs a
+different drop at each corner and rejects no good cell at its own corner's
+drop, so on this cell it does not overscreen more than the PLT screen; a
+single drop must be the largest, 60.4 mV. The PLT screen's price is its code
+step of about 17 mV of margin.
+
+The screen at 1.8 V does not cover a radio that runs cold at 1.62 V. Run at
+25 C and 1.62 V with the same codes, it misses no cold failure at 1.62 V at any
+corner, so the tester should run the screen at the lowest supply.
 
 ## March C- controller
 
@@ -239,9 +273,48 @@ after the first reset edge. Both are 0 with the codes at k_PG = 3 and k_PU = 3
 
 ## Measured figures
 
-{{FIGURES}}
+The figures come from the CI run of commit 47da46b, 23 December 2026 (`bash .ci/run`), with the
+extracted array in every testbench that holds it, unless another run is named.
 
-{{SPLITS}}
+| Figure | Condition | Value | Run |
+|---|---|---|---|
+| Pattern bit errors | every corner | 0 | pattern, five corners |
+| Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
+| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
+| Read errors | 20 mismatch samples at tt and fs_cold | 0 | access |
+| Supply current, alternating write and read at 50 MHz | tt | 96.1 uA | supply, tt |
+| Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
+| Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
+| Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
+| Step error, every code and both buffers | 25 C, 1.8 V, worst section fs | 0.23 mV | step, five corners |
+| Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
+| Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
+| DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
+| Tracking, pass-gate test at 25 C against normal at -40 C | fs_cold (worst), 1.8 V | 13.95 mV | tracking |
+| Tracking, pull-up test at 25 C against normal at -40 C | ss_cold, 1.8 V | 14.71 mV | tracking |
+| Screen errors, weak cells caught, good cells written | tt, 2 us test clock | 0, 2, 2 | screen, tt |
+| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.13 mV | screen, tt |
+| Rail past its final level on entry, codes in use | ff_hot (worst) | 3.42 mV | entry, five corners |
+| Settling to 2 mV after TPG or TPU rises, codes in use | sf_hot (slowest) | 6.66 us | entry, five corners |
+| Rail past its final level on entry, code 7 | ff_hot (worst) | 20.6 and 22.5 mV | entry, five corners |
+| Model against transistors, each margin | ss_cold (worst) | 0.57 mV | model, five corners |
+| Model against transistors, signed difference | ss_cold (worst) | 0.79 mV | model, five corners |
+| Overscreened fraction, model | fs_cold (worst) | 1.08 % | model |
+| Bitline capacitance, array alone | ss_cold (worst) | 15.82 fF | array configuration |
+| March C- bench failures and unknown outputs after reset | RTL | 0 and 0 | march |
+| Controller flow violations, setup and hold slack | slow and fast Liberty, 5 % derate | 0, 10.11 ns, 0.17 ns | flow |
+| Step generator current, normal mode | tt | 0.0003 uA | step, tt |
+| Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt |
+
+| Group | Supply at 50 MHz, tt | Standby, ff_hot |
+|---|---|---|
+| Control | 41.2 uA | 0.32 uA |
+| Array and precharge | 28.5 uA | 0.09 uA |
+| Write drivers | 10.7 uA | 0.11 uA |
+| Sense and output | 6.6 uA | 0.25 uA |
+| Step generator and wordline rail | 4.6 uA | 0.22 uA |
+| Decoder | 4.4 uA | 0.09 uA |
+| Total | 96.1 uA | 1.07 uA |
 
 ## Area
 
@@ -250,7 +323,7 @@ after the first reset edge. Both are 0 with the codes at k_PG = 3 and k_PU = 3
 | Bitcell | 5.1 x 3.0 um | 15.3 um2 |
 | 16 x 16 cells | 81.6 x 48.0 um | 3,917 um2 |
 | Array with taps, replica column and precharge row | 89.73 x 53.82 um | 4,829 um2 |
-| March C- controller, placed and routed on sky130_fd_sc_hd | {{flow_die}} | {{flow_area}} |
+| March C- controller, placed and routed on sky130_fd_sc_hd | 7,377 um2 die | 3,423 um2 of cells (463 instances) |
 
 The periphery is not drawn.
 
@@ -288,7 +361,10 @@ CLK. The low bitline still falls to near 0 V because the wordline needs about
 The two half-cell transfer curves under read conditions at tt (read_snm
 testbench, `make plots`).
 
-{{MODEL_PLOT}}
+![Model margins at -40 C](plots/model_margins.png)
+
+The -40 C normal margins of the model's 4,000 cells at tt, with the cells that
+fail the pass-gate test at k = 3 marked (`make model`).
 
 ![Array layout](plots/array_layout.png)
 
