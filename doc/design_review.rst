@@ -371,7 +371,8 @@ the specification and the plan (findings 32 to 36). No requirement was eased.
      - The model's transistor side runs on a one-column slice with the real
        step generator and write path, one ngspice session a corner. The flow
        runs within 10 CPU-minutes. No bench's content was cut.
-     - CI's CPU table in the closing note.
+     - CI run of commit 47da46b: 157.3 CPU-minutes and 26.3 minutes, the
+       model bench 1.0 to 1.6 minutes a corner, the flow 1.8 minutes.
    * - 31
      - The layout plot showed the array as a texture, so no reader could see
        the cell.
@@ -407,8 +408,9 @@ the specification and the plan (findings 32 to 36). No requirement was eased.
        ngspice sessions would spend 7 CPU-minutes a corner loading models.
      - serious
      - The cap is 220 CPU-minutes and 35 minutes here. The model bench is one
-       ngspice session a corner and prints its sweep count.
-     - CI's CPU table in the closing note.
+       ngspice session a corner and prints its sweep count (209 to 221
+       sweeps, 61 to 96 CPU seconds).
+     - CI run of commit 47da46b, CPU table in the closing note.
    * - 35
      - The decision is the signed test-minus-cold difference (-9 to -14 mV at
        code 3), which 15 mV on each margin does not pin down. The overscreen
