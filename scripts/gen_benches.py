@@ -356,8 +356,8 @@ WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 
 # Good cells pay for the harsher codes. Each must write at -40 C and in its own test
 # mode, and a screen that rejects it counts as a screen error. A real write sees the
-# write path's drop at code 0 (7.5 to 7.8 mV for these cells), so each shift leaves
-# about 5 mV between the cell's bitline level in its test and its flip level. At
+# write path's drop at code 0 (7.5 to 7.8 mV for these cells), so each shift is set to
+# leave about 5 mV between the cell's bitline level in its test and its flip level. At
 # 0.978 V the pass-gate cell had 2.0 mV and wrote, and at 0.973 V the pull-up cell had
 # 1.5 mV and did not (tracking bench with the marginal cell's shift changed, by hand,
 # tt); both margins move about 0.8 mV a mV of shift.

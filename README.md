@@ -363,12 +363,13 @@ listed as open.
 
 In the test modes the wordline stays up for the whole high phase. The screen
 testbench holds two weak cells, one for each mode, made by a series source on
-one pass gate (1.02 V, normal margin 17.3 mV at 25 C and about -21 mV at
--40 C at tt). They are written at code 0 and then in their own test mode,
+one pass gate (1.02 V, normal margin 17.3 mV at 25 C at tt, less than the
+cell's cold loss of about 38 mV, so it fails to write at -40 C). They are written at code 0 and then in their own test mode,
 where they must fail. It also holds two good cells that pay for the harsher
 codes. Their sources (0.974 V for the pass-gate test, 0.968 V for the pull-up
 test) put each about 5 mV of bitline level above its flip point in its own
-test, so each writes at -40 C, lies just outside its mode's guard window, and
+test, by the slope of 0.8 mV a mV of shift measured on trial shifts of 0.973
+and 0.978 V (tracking bench by hand at tt), so each writes at -40 C, lies just outside its mode's guard window, and
 must write in its test mode. A screen that rejects one counts as a screen
 error. Every other bit is written in both directions. Writes and reads run at
 a 2 us test period. At tt the bench gives 0 screen errors, both weak cells

@@ -65,6 +65,8 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The screen bench's first good pull-up cell (series source 0.973 V) failed to write in its test mode. Its shift had been set from a slope of 1 mV of margin a mV of shift, taken between 0.99 and 1.02 V at 25 C, but near 0.97 V the slope is 0.8 at both temperatures, and a real write also sees the write path's own drop at code 0 (7.8 mV), so the cell had 1.5 mV between its bitline level in the test and its flip level. The tracking bench was run by hand with the marginal cell at each trial shift, and the good cells now sit at 0.974 and 0.968 V.
 - The first entry bench entered code 7 after the codes in use in one transient and read 14.9 mV of overshoot at tt against 19.4 mV from power-up, because an entry soon after another one starts with the buffer's nodes part-way up. Each set of entries now starts from its own operating point (`alterparam` and `reset`). Setting TCODE before TPU, as a tester does, raised the code-7 pull-up overshoot at ff_hot from 19.3 to 22.5 mV, so the bench sets it 0.1 us ahead of each mode pin.
 - A hand run of the entry at code 7 without signoff's start-up file gave 20.7 mV at ff_hot against 20.0 mV with it, the same trap as the step bench's hand runs above.
+- The entry bench's first loop over its two sets compared the loop variable with a word (`if $tag eq code7`), which ngspice reads as a vector name, so the code-7 pass silently repeated the codes in use and printed their figures twice. The loop now runs over the numbers 0 and 1.
+- The first butterfly plot failed because a `dc` line inside `.control` gave its stop value as `{vdd}`, which only the netlist parser evaluates, and the reruns of run folders did not load signoff's start-up file. The plot script now writes the supply as a number and points SPICE_USERINIT_DIR at signoff's file.
 
 ## March C- controller and flow
 
@@ -84,4 +86,3 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - ngspice's `pwl()` in a B-source extends its last segment, so the other bitline of the last tail cell went to 19 V. Every table now ends flat.
 - A slip in the step path moves a tail cell's margin out of its first window, so the bench searches again in a wide window and then a fine one, rather than failing the run.
 - Adding k VDD/96 to V_low(0) overstated the pull-up level by 2.3 mV at code 2 (the write path passes 35.2 of a 37.5 mV step), most of the 3 mV budget of the signed row. The model measures V_low(k) with the bench setting VBLL at k VDD/96 instead.
-
