@@ -364,6 +364,15 @@ WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 GOOD_SHIFTS = {"pg": 0.974, "pu": 0.968}        # V
 GOOD_CELLS = {"pg": (17, 2, 0x3C, 0xC3), "pu": (10, 3, 0x4B, 0xB4)}
 
+# The weak bitline-contact cell has a resistor between BL and its pass gate that puts its
+# normal margin at -40 C 10 to 20 mV below zero at tt (tracking bench, bitline contact at
+# this resistance). It writes in normal mode at 25 C, and both test modes together must
+# reject it: screen_errors counts it only if it writes in both. Such a cell also draws
+# little read current, so a bench switch closes across the resistor on read cycles, when
+# the weak cells' shift is lifted, and the bench judges its writes alone.
+CONTACT_CELL = (28, 6, 0x4E, 0xB1)
+CONTACT_RESISTANCE = "263k"     # Ohm, no temperature coefficient
+
 
 def shifted_cell(name, level, shift_wave):
     """A bitcell whose pass gate on BL has its threshold raised by level, except while the wave is 0."""
@@ -375,10 +384,24 @@ def shifted_cell(name, level, shift_wave):
             f".ends {name}"]
 
 
+def contact_cell(shift_wave):
+    """A bitcell with a resistive contact between BL and its pass gate, bypassed while the wave is 0."""
+    points = " ".join(f"{time * 1e3:.0f}n {1 - on}" for time, on in shift_wave)
+    return [".subckt contact_cell BL BLB WL VDD VSS",
+            "XTRUE QB Q CONTACT WL VDD VSS peat_halfcell",
+            f"RCONTACT BL CONTACT {CONTACT_RESISTANCE} tc1=0 tc2=0",
+            "SBYPASS BL CONTACT READ 0 bypass",
+            f"VREAD READ 0 PWL({points})",
+            "XCOMP Q QB BLB WL VDD VSS peat_halfcell",
+            ".model bypass sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+            ".ends contact_cell"]
+
+
 def shifted_cells():
     """Every cell type of the screen array, with its name and place."""
     cells = [("weak_cell", WEAK_SHIFT, address, bit) for address, bit, _, _ in WEAK_CELLS.values()]
     cells += [(f"good_{mode}_cell", GOOD_SHIFTS[mode], address, bit) for mode, (address, bit, _, _) in GOOD_CELLS.items()]
+    cells.append(("contact_cell", None, CONTACT_CELL[0], CONTACT_CELL[1]))
     return cells
 
 
@@ -422,11 +445,13 @@ class Check:
     weak_bit: int = -1  # bit of a weak cell whose write is expected to fail
     written: int = 0
     good_bit: int = -1  # bit of a good cell whose test-mode 0 must be written
+    contact_bit: int = -1   # bit of the weak contact cell, judged over both modes
+    mode: str = ""
 
 
 def reference_accesses():
     """Each weak and good cell takes a 1 and then the weak 0 at code 0."""
-    cells = list(WEAK_CELLS.values()) + list(GOOD_CELLS.values())
+    cells = list(WEAK_CELLS.values()) + list(GOOD_CELLS.values()) + [CONTACT_CELL]
     accesses = [Access(True, address, one) for address, _, one, _ in cells]
     accesses += [Access(True, address, zero) for address, _, _, zero in cells]
     accesses += [Access(False, address, zero) for address, _, _, zero in cells]
@@ -441,14 +466,16 @@ def test_accesses(mode):
     so a read that never fires leaves that bit wrong."""
     address, bit, one, zero = WEAK_CELLS[mode]
     good, _, good_one, good_zero = GOOD_CELLS[mode]
+    contact, contact_bit, contact_one, contact_zero = CONTACT_CELL
     (first, first_a, first_b), (second, second_a, second_b) = NOMINAL_WORDS
     accesses = [Access(True, first, first_a), Access(True, second, second_a), Access(True, address, one),
-                Access(True, good, good_one),
+                Access(True, good, good_one), Access(True, contact, contact_one),
                 Access(False, first, first_a), Access(False, second, second_a),
                 Access(True, first, first_b), Access(True, second, second_b), Access(True, address, zero),
-                Access(True, good, good_zero),
+                Access(True, good, good_zero), Access(True, contact, contact_zero),
                 Access(False, second, second_b), Access(False, first, first_b),
-                Access(False, address, zero | (1 << bit)), Access(False, good, good_zero), idle()]
+                Access(False, address, zero | (1 << bit)), Access(False, good, good_zero),
+                Access(False, contact, contact_zero | (1 << contact_bit)), idle()]
     return accesses, (address, bit, zero)
 
 
@@ -465,7 +492,7 @@ def screen():
     checks = []
     shift_wave = [(0.0, 1)]
 
-    def clock(accesses, first_edge, weak=None, good=None):
+    def clock(accesses, first_edge, weak=None, good=None, mode=""):
         for cycle, access in enumerate(accesses):
             edge = first_edge + cycle * TEST_PERIOD
             for name, level in levels(access, rng).items():
@@ -482,6 +509,8 @@ def screen():
                     check.weak_bit, check.written = weak[1], (weak[2] >> weak[1]) & 1
                 if good and access.address == good[0]:
                     check.good_bit = good[1]
+                if mode and access.address == CONTACT_CELL[0]:
+                    check.contact_bit, check.mode = CONTACT_CELL[1], mode
                 checks.append(check)
         return first_edge + len(accesses) * TEST_PERIOD
 
@@ -499,7 +528,7 @@ def screen():
         accesses, weak = test_accesses(mode)
         first_edge = begin + SETTLE_WINDOW
         entries.append((mode, begin, first_edge, len(accesses)))
-        end = clock(accesses, first_edge, weak, GOOD_CELLS[mode]) + 0.5
+        end = clock(accesses, first_edge, weak, GOOD_CELLS[mode], mode) + 0.5
         step(pin, end, "0")
         for bit in ("TCODE2", "TCODE1", "TCODE0"):
             step(bit, end, "0")
@@ -514,6 +543,7 @@ def screen():
     lines += ["* ARRAY WITH WEAK AND GOOD CELLS"]
     for name, level in [("weak_cell", WEAK_SHIFT)] + [(f"good_{mode}_cell", GOOD_SHIFTS[mode]) for mode in GOOD_CELLS]:
         lines += shifted_cell(name, level, shift_wave)
+    lines += contact_cell(shift_wave)
     lines += [*screen_array(), "", *screen_body(), ""]
     dut = [line.replace("peat_macro", "screen_macro") for line in macro(" ".join(TEST_PINS))]
     lines += [f"VDD VDD 0 {POWER_UP}", *dut, *capture_flops(), "* INPUT SOURCES AND KIT BUFFERS"]
@@ -536,11 +566,17 @@ def screen():
         for n in range(BITS):
             name = f"q_r{index}_b{n}"
             lines.append(f"meas tran {name} find v(Q{n}) at={check.moment + 0.5:.3f}u")
+            if n == check.contact_bit:
+                lines.append(f"let contact_written_{check.mode} = {name} lt half")
+                continue
             lines.append(f"let screen_errors = screen_errors + (({name} gt half) ne {(check.expected >> n) & 1})")
             if n == check.weak_bit:
                 lines.append(f"let weak_caught = weak_caught + (({name} gt half) ne {check.written})")
             if n == check.good_bit:
                 lines.append(f"let good_written = good_written + ({name} lt half)")
+    lines += ["let contact_escaped = contact_written_pg * contact_written_pu",
+              "let screen_errors = screen_errors + contact_escaped", "let weak_caught = weak_caught + 1 - contact_escaped",
+              'echo "contact_written_pg = $&contact_written_pg"', 'echo "contact_written_pu = $&contact_written_pu"']
 
     # ENTRY AND RAIL
     # Overshoot is how far the rail passes its final level after the header or footer is
@@ -577,7 +613,6 @@ def screen():
 MEASURED_ROW = 5
 MEASURED_CELL = "xarray.xcell_5_0"      # row 5, column 0: bit 0 with A0 low
 STORAGE_NODE = MEASURED_CELL + ".q"     # the node on BL0, high before the write
-MARGINAL_NODE = "xmarginal.q"
 SWEEP_LOW = -0.4        # V, below ground so that a cell with a negative margin still reads
 RAMP_RATE = 1.0         # mV/ns, coarse ramp that finds the flip window
 FINE_RATE = 0.025       # mV/ns, within 0.7 mV of a DC sweep on the bitcell
@@ -592,13 +627,18 @@ NORMAL_START = 100.0    # ns, rails up from the supply ramp
 # codes 0 and k matched their levels after the real entry at fs_cold, sf_hot and ss_cold.
 TEST_START = 3000.0     # ns, test rail settled after entering its mode
 LEVEL_TIME = 3000.0     # ns, write path and pull-up rail settled
-# Pass-gate threshold shift of the marginal cell, chosen at tt so that its
-# normal margin at -40 C lies near zero.
-MARGINAL_SHIFT = 0.99   # V
-SHIFT_OFF = 2.5         # V, holds the marginal pass gate off at any wordline level
+# MARGINAL CELLS
+# One marginal cell of each cause of cold write failure sits beside the array's own cell,
+# each sized at tt, 1.8 V for a normal margin near +9 mV at -40 C. The contact resistances
+# are deck parameters, so that `signoff sim ... --at r_bitline_contact=V1,V2` sweeps them.
+MARGINAL = ("pass_gate", "bitline_contact", "node_contact")
+GATE_ON = {"pass_gate": 0.99, "bitline_contact": 0.0, "node_contact": 0.0}     # V, series gate source
+CONTACTS = {"bitline_contact": "255.3k", "node_contact": "414.4k"}               # Ohm
+SHIFT_OFF = 2.5         # V, holds a marginal pass gate off at any wordline level
 STATIC = ["TPG", "TPU", "TCODE2", "TCODE1", "TCODE0", "WLEN", "RA4", "RA3", "RA2", "RA1",
           "PCB", "WDEN", "WR0", "WR1", "RDB0", "RDB1"] + [f"D{n}" for n in range(BITS)]
-CELLS = (("nominal", STORAGE_NODE), ("marginal", MARGINAL_NODE))
+CELLS = (("nominal", STORAGE_NODE),) + tuple((cause, f"x{cause}.q") for cause in MARGINAL)
+LOCKED_CELLS = ("nominal", "pass_gate")         # the cells of the locked tracking rows
 
 
 def set_pins(**levels):
@@ -641,16 +681,7 @@ def margin_sweep(tag, start, hold_levels=False):
     for cell, node in CELLS:
         lines += [f"meas tran coarse_{cell} find v(SWEEP) when v({node})=$half fall=1",
                   *keep(f"coarse_{cell}", f"coarse_{cell}")]
-    # Both fine windows go into one transient, the higher one first, so a test-mode run
-    # waits out the step generator's entry once. The nominal cell has flipped long before
-    # the marginal cell's window, as it would after the fast drop of a separate run.
-    window = (FINE_ABOVE + FINE_BELOW) * 1e3 / FINE_RATE
-    points, time = [f"0 $vsup {begin:.0f}n $vsup"], begin
-    for n, (cell, _) in enumerate(CELLS):
-        lines += [f"let top{n} = $coarse_{cell} + {FINE_ABOVE}", f"let low{n} = $coarse_{cell} - {FINE_BELOW}"]
-        points += [f"{time + 50:.0f}n $&top{n}", f"{time + 150:.0f}n $&top{n}", f"{time + 150 + window:.0f}n $&low{n}"]
-        time += 150 + window
-    lines += [f"alter @VSWEEP[pwl] = [ {' '.join(points)} ]", f"tran {SWEEP_STEP} {time:.0f}n uic"]
+    lines += fine_windows(begin)
     for cell, node in CELLS:
         name = f"wm_{tag}_{cell}"
         lines += [f"meas tran {name}_v find v(SWEEP) when v({node})=$half fall=1",
@@ -658,6 +689,35 @@ def margin_sweep(tag, start, hold_levels=False):
         if hold_levels:
             lines += [f"let flip_at = {name}_v + 0.002",
                       f"meas tran flip_{cell}_v find v({node}) when v(SWEEP)=$&flip_at", *keep(f"flip_{cell}", f"flip_{cell}_v")]
+    return lines
+
+
+def fine_windows(begin):
+    """One transient through every cell's fine window, the windows sorted by level at run time.
+
+    Several marginal cells flip within a few millivolts of each other, in an order
+    that changes with corner and mode, so the coarse levels are sorted (highest
+    first) and each window starts no higher than the end of the one before. Where
+    windows overlap, the ramp runs on at the fine rate without its 100 ns hold."""
+    count = len(CELLS)
+    lines = [f"let level{n} = $coarse_{cell}" for n, (cell, _) in enumerate(CELLS)]
+
+    # sort, highest first
+    for last in range(count - 1, 0, -1):
+        for n in range(last):
+            lines += [f"let higher = max(level{n}, level{n + 1})", f"let level{n + 1} = min(level{n}, level{n + 1})",
+                      f"let level{n} = higher"]
+
+    lines += [f"let moment = {begin * 1e-9:.4e}", "let bound = 10"]
+    points = [f"0 $vsup {begin:.0f}n $vsup"]
+    for n in range(count):
+        lines += [f"let top = level{n} + {FINE_ABOVE}", f"let low{n} = level{n} - {FINE_BELOW}",
+                  "let apart = top lt bound", f"let top{n} = min(top, bound)",
+                  f"let jump{n} = moment + 0.5e-9 + 49.5e-9 * apart", f"let hold{n} = moment + 1e-9 + 149e-9 * apart",
+                  f"let finish{n} = hold{n} + max((top{n} - low{n}) / {FINE_RATE * 1e6:.0f}, 1e-9)",
+                  f"let moment = finish{n}", f"let bound = low{n}"]
+        points.append(f"$&jump{n} $&top{n} $&hold{n} $&top{n} $&finish{n} $&low{n}")
+    lines += [f"alter @VSWEEP[pwl] = [ {' '.join(points)} ]", f"tran {SWEEP_STEP} $&moment uic"]
     return lines
 
 
@@ -673,20 +733,32 @@ def state_ic():
             values.append(f"v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
         lines.append(".ic " + " ".join(values[:8]))
         lines.append(".ic " + " ".join(values[8:]))
-    lines.append(".ic v(xmarginal.q)={vdd} v(xmarginal.qb)=0")
+    for cause in MARGINAL:
+        contact = f" v(x{cause}.contact)={{vdd}}" if cause in CONTACTS else ""
+        lines.append(f".ic v(x{cause}.q)={{vdd}} v(x{cause}.qb)=0{contact}")
     lines.append(".ic v(xstepgen.q1)={vdd} v(xstepgen.q2)={vdd}")
     return lines
 
 
-def marginal_cell():
-    """The bitcell of the array, drawn as devices so that one pass gate can take a threshold shift."""
+def marginal_cell(cause):
+    """The bitcell of the array drawn as devices, with the defect of one cause on its BL side.
+
+    The gate source of the BL-side pass gate gives the threshold shift of a weak pass
+    gate, or holds any marginal cell off. A contact defect is a plain bench resistor
+    with no temperature coefficient, since it is a fault and not a kit device."""
     pfet = "sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     pull_down = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     pass_gate = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-    return [".subckt marginal_cell BL BLB WL GATE VDD VSS",
-            f"XPU Q QB VDD VDD {pfet}", f"XPD Q QB VSS VSS {pull_down}", f"XPG BL GATE Q VSS {pass_gate}",
-            f"XPUB QB Q VDD VDD {pfet}", f"XPDB QB Q VSS VSS {pull_down}", f"XPGB BLB WL QB VSS {pass_gate}",
-            ".ends marginal_cell"]
+    drain, source = {"pass_gate": ("BL", "Q"), "bitline_contact": ("CONTACT", "Q"),
+                     "node_contact": ("BL", "CONTACT")}[cause]
+    lines = [f".subckt {cause}_cell BL BLB WL GATE VDD VSS",
+             f"XPU Q QB VDD VDD {pfet}", f"XPD Q QB VSS VSS {pull_down}", f"XPG {drain} GATE {source} VSS {pass_gate}",
+             f"XPUB QB Q VDD VDD {pfet}", f"XPDB QB Q VSS VSS {pull_down}", f"XPGB BLB WL QB VSS {pass_gate}"]
+    if cause == "bitline_contact":
+        lines.append("RCONTACT BL CONTACT {r_bitline_contact} tc1=0 tc2=0")
+    if cause == "node_contact":
+        lines.append("RCONTACT CONTACT Q {r_node_contact} tc1=0 tc2=0")
+    return lines + [f".ends {cause}_cell"]
 
 
 def keepers():
@@ -713,12 +785,51 @@ def pull_up_levels(codes, tag_of):
     return lines
 
 
+def hold_cell(cell, codes, all_codes):
+    """V_low at each code with one measured cell held at its flip point and the other marginal cells off."""
+    lines = [f"alter VGATE_{cause} dc = {GATE_ON[cause] if cause == cell else SHIFT_OFF}" for cause in MARGINAL]
+    lines += [f"alter RHOLD_{other} resistance = {1 if other == cell else '1G'}" for other, _ in CELLS]
+    lines += [f"alter RISO resistance = {'1G' if cell == 'nominal' else 1}", f"alter VHOLD_{cell} dc = $flip_{cell}"]
+    return lines + pull_up_levels(codes, lambda code: f"{cell}_k{code}" if all_codes or code == 0 else f"{cell}_k")
+
+
+def tracking_figures():
+    """Signed and absolute test-minus-cold differences of every cell, and the locked and project figures."""
+    lines = []
+    for cell, _ in CELLS:
+        lines += [*keep(f"wm_pu_k_{cell}", f"$wm_n_25_{cell} - ($vlow_{cell}_k - $vlow_{cell}_k0)"),
+                  *keep(f"cold_loss_{cell}", f"$wm_n_25_{cell} - $wm_n_m40_{cell}"),
+                  *keep(f"signed_pg_{cell}", f"$wm_pg_k_{cell} - $wm_n_m40_{cell}"),
+                  *keep(f"signed_pu_{cell}", f"$wm_pu_k_{cell} - $wm_n_m40_{cell}"),
+                  *keep(f"harsher_{cell}", f"min($signed_pg_{cell}, $signed_pu_{cell})"),
+                  *keep(f"track_pg_{cell}", f"abs($signed_pg_{cell})"),
+                  *keep(f"track_pu_{cell}", f"abs($signed_pu_{cell})"),
+                  f'echo "wm_pu_k_{cell}_mv = $wm_pu_k_{cell}"', f'echo "cold_loss_{cell}_mv = $cold_loss_{cell}"',
+                  f'echo "signed_pg_{cell}_mv = $signed_pg_{cell}"', f'echo "signed_pu_{cell}_mv = $signed_pu_{cell}"',
+                  f'echo "harsher_{cell}_mv = $harsher_{cell}"',
+                  f'echo "track_pg_{cell}_mv = $track_pg_{cell}"', f'echo "track_pu_{cell}_mv = $track_pu_{cell}"']
+
+    # The locked figures are absolute and stay on the nominal and weak-pass-gate cells. The
+    # signed ones say on which side of the cold each test lies, and a positive harsher
+    # difference on a marginal cell lets a cell that fails at -40 C write in both test modes.
+    first, second = LOCKED_CELLS
+    for figure in ("track_pg", "track_pu", "signed_pg", "signed_pu"):
+        lines += keep(figure, f"max(${figure}_{first}, ${figure}_{second})")
+    escape = f"$harsher_{MARGINAL[0]}"
+    for cause in MARGINAL[1:]:
+        escape = f"max({escape}, $harsher_{cause})"
+    lines += keep("escape", escape)
+    return lines + ['echo "signed_pg_mv = $signed_pg"', 'echo "signed_pu_mv = $signed_pu"',
+                    'echo "k_pg = $kpg"', 'echo "k_pu = $kpu"',
+                    'echo "track_pg_mv = $track_pg"', 'echo "track_pu_mv = $track_pu"', 'echo "escape_mv = $escape"']
+
+
 def tracking(all_codes):
     """Bitline write margins at -40 C and 25 C on the array, decoder, step generator and write path.
 
-    Two cells are measured side by side on BL0 and WL5: the array's own cell
-    and a marginal one whose pass gate carries a threshold shift, so that the
-    codes are judged on the cells that the screen exists to catch."""
+    The array's own cell and one marginal cell of each cause are measured side by
+    side on BL0 and WL5, so that the codes are judged on the cells that the screen
+    exists to catch."""
     title = "PEAT codes: margins at every code" if all_codes else "PEAT tracking: test margins at 25 C against the normal margin at -40 C"
     lines = [f"* {title}", f"* Generated by scripts/gen_benches.py ({'codes' if all_codes else 'tracking'}); edit the script, not this deck.",
              ".include ../cells/peat_array.spice", ".include ../cells/peat_bitcell.spice",
@@ -740,27 +851,28 @@ def tracking(all_codes):
     for b in range(BITS):
         lines += [f"Xmux{b} BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} SL{b} SLB{b} W{b} WB{b} RDB0 RDB1 WR0 WR1 VDD 0 peat_colmux",
                   f"Xdriver{b} D{b} WDEN W{b} WB{b} VBLL VDD 0 peat_write_driver"]
-    lines += ["", "* MARGINAL CELL", *marginal_cell(),
-              f"Xmarginal BL0 BLB0 WL{MEASURED_ROW} GATE VDD 0 marginal_cell",
-              f"VSHIFT WL{MEASURED_ROW} GATE dc {SHIFT_OFF}",
-              "", "* MARGIN SWEEP, OTHER BITLINE AND FLIP-POINT HOLDS",
+    lines += ["", "* MARGINAL CELLS", ".param " + " ".join(f"r_{cause}={value}" for cause, value in CONTACTS.items())]
+    for cause in MARGINAL:
+        lines += [*marginal_cell(cause), f"X{cause} BL0 BLB0 WL{MEASURED_ROW} GATE_{cause} VDD 0 {cause}_cell",
+                  f"VGATE_{cause} WL{MEASURED_ROW} GATE_{cause} dc {SHIFT_OFF}"]
+    lines += ["", "* MARGIN SWEEP, OTHER BITLINE AND FLIP-POINT HOLDS",
               "* The hold sources keep a measured cell at its flip point while V_low is taken, so",
               "* the bitline carries the current of a cell that is still deciding, as at code 0.",
-              "* EISO makes the nominal cell's pass gate carry no current while the marginal one is held.",
+              "* EISO makes the nominal cell's pass gate carry no current while a marginal one is held.",
               "VSWEEP SWEEP 0 PWL(0 {vdd} 1 {vdd})", "RSWEEP SWEEP BL0 1",
               "VOTHER OTHER 0 dc {vdd}", "ROTHER OTHER BLB0 1",
-              *keepers(),
-              "VHOLD HOLD 0 dc 0", f"RHOLD HOLD {STORAGE_NODE} 1G",
-              "VHOLDM HOLDM 0 dc 0", f"RHOLDM HOLDM {MARGINAL_NODE} 1G",
-              "EISO ISO 0 BL0 0 1", f"RISO ISO {STORAGE_NODE} 1G",
+              *keepers()]
+    for cell, node in CELLS:
+        lines += [f"VHOLD_{cell} HOLD_{cell} 0 dc 0", f"RHOLD_{cell} HOLD_{cell} {node} 1G"]
+    lines += ["EISO ISO 0 BL0 0 1", f"RISO ISO {STORAGE_NODE} 1G",
               *state_ic(), "", ".control",
-              *save("v(VDD)", "v(SWEEP)", f"v({STORAGE_NODE})", f"v({MARGINAL_NODE})", "v(VWL)", "v(BL0)", "v(VBLL)"),
+              *save("v(VDD)", "v(SWEEP)", *(f"v({node})" for _, node in CELLS), "v(VWL)", "v(BL0)", "v(VBLL)"),
               "tran 1n 2n uic", *keep("vsup", "v(VDD)[0]"), *keep("half", "v(VDD)[0] / 2")]
     if not all_codes:
         lines += [*keep("kpg", "kpg"), *keep("kpu", "kpu")]
 
     # normal margins, both temperatures
-    lines += [f"alter VSHIFT dc = {MARGINAL_SHIFT}"]
+    lines += [f"alter VGATE_{cause} dc = {GATE_ON[cause]}" for cause in MARGINAL]
     lines += ["option temp=-40", *margin_sweep("n_m40", NORMAL_START), "option temp=25", *margin_sweep("n_25", NORMAL_START, True)]
 
     # pass-gate test
@@ -777,31 +889,10 @@ def tracking(all_codes):
     lines += ["alter RSWEEP resistance = 1G"]
     lines += set_pins(WDEN=1, WR0=1, TPU=1)
     pu_codes = ([0] + list(range(1, 8))) if all_codes else [0, "$kpu"]
-    lines += [f"alter VSHIFT dc = {SHIFT_OFF}", "alter RHOLD resistance = 1", "alter VHOLD dc = $flip_nominal"]
-    lines += pull_up_levels(pu_codes, lambda code: f"nominal_k{code}" if all_codes or code == 0 else "nominal_k")
-    lines += [f"alter VSHIFT dc = {MARGINAL_SHIFT}", "alter RHOLD resistance = 1G", "alter RISO resistance = 1",
-              "alter RHOLDM resistance = 1", "alter VHOLDM dc = $flip_marginal"]
-    lines += pull_up_levels(pu_codes, lambda code: f"marginal_k{code}" if all_codes or code == 0 else "marginal_k")
+    for cell, _ in CELLS:
+        lines += hold_cell(cell, pu_codes, all_codes)
     if not all_codes:
-        for cell, _ in CELLS:
-            lines += [*keep(f"wm_pu_k_{cell}", f"$wm_n_25_{cell} - ($vlow_{cell}_k - $vlow_{cell}_k0)"),
-                      *keep(f"cold_loss_{cell}", f"$wm_n_25_{cell} - $wm_n_m40_{cell}"),
-                      *keep(f"track_pg_{cell}", f"abs($wm_pg_k_{cell} - $wm_n_m40_{cell})"),
-                      *keep(f"track_pu_{cell}", f"abs($wm_pu_k_{cell} - $wm_n_m40_{cell})"),
-                      *keep(f"signed_pg_{cell}", f"$wm_pg_k_{cell} - $wm_n_m40_{cell}"),
-                      *keep(f"signed_pu_{cell}", f"$wm_pu_k_{cell} - $wm_n_m40_{cell}"),
-                      f'echo "wm_pu_k_{cell}_mv = $wm_pu_k_{cell}"', f'echo "cold_loss_{cell}_mv = $cold_loss_{cell}"',
-                      f'echo "track_pg_{cell}_mv = $track_pg_{cell}"', f'echo "track_pu_{cell}_mv = $track_pu_{cell}"',
-                      f'echo "signed_pg_{cell}_mv = $signed_pg_{cell}"', f'echo "signed_pu_{cell}_mv = $signed_pu_{cell}"']
-        # The locked figures are absolute. The signed ones say on which side of the cold each
-        # test lies; a positive one lets a cell that fails at -40 C write in its test mode.
-        lines += [*keep("track_pg", "max($track_pg_nominal, $track_pg_marginal)"),
-                  *keep("track_pu", "max($track_pu_nominal, $track_pu_marginal)"),
-                  *keep("signed_pg", "max($signed_pg_nominal, $signed_pg_marginal)"),
-                  *keep("signed_pu", "max($signed_pu_nominal, $signed_pu_marginal)"),
-                  'echo "signed_pg_mv = $signed_pg"', 'echo "signed_pu_mv = $signed_pu"',
-                  'echo "k_pg = $kpg"', 'echo "k_pu = $kpu"',
-                  'echo "track_pg_mv = $track_pg"', 'echo "track_pu_mv = $track_pu"']
+        lines += tracking_figures()
     lines += [".endc"]
     write("codes" if all_codes else "tracking", lines)
 

@@ -19,7 +19,8 @@ def main():
         sys.exit(f"no codes run at {codes.LOG}; run make codes first")
     k_pg, k_pu, pass_gate, pull_up, cold = codes.choose(codes.read_values(codes.LOG.read_text()))
     steps = list(codes.CODES)
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=110)
+    figure, grid = plt.subplots(2, 2, figsize=(8.0, 6.4), dpi=110)
+    axes = grid.flat
     for axis, cell in zip(axes, codes.CELLS):
         axis.plot(steps, [pass_gate[cell][k] for k in steps], "o-", label="pass-gate test, 25 C")
         axis.plot(steps, [pull_up[cell][k] for k in steps], "s-", label="pull-up test, 25 C")
@@ -27,10 +28,11 @@ def main():
         axis.annotate(f"k_PG = {k_pg}", (k_pg, pass_gate[cell][k_pg]), textcoords="offset points", xytext=(6, 8))
         axis.annotate(f"k_PU = {k_pu}", (k_pu, pull_up[cell][k_pu]), textcoords="offset points", xytext=(6, -14))
         axis.set_xlabel("code k")
-        axis.set_title(f"{cell} cell, tt, 1.8 V", fontsize=10)
+        axis.set_title(f"{codes.NAMES[cell]} cell, tt, 1.8 V", fontsize=10)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("bitline write margin (mV)")
-    axes[0].legend(fontsize=8)
+    for axis in grid[:, 0]:
+        axis.set_ylabel("bitline write margin (mV)")
+    grid[0, 0].legend(fontsize=8)
     figure.tight_layout()
     target = ROOT / "doc/plots/screen_codes.png"
     target.parent.mkdir(parents=True, exist_ok=True)
