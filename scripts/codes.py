@@ -117,8 +117,8 @@ def deck_text(k_pg, k_pu, pass_gate, pull_up, cold):
              f"* margin, and no pair that moves a locked tracking row past {TRACK_LIMIT:.0f} mV is taken.",
              "* WM_N(-40 C), mV: " + ", ".join(f"{NAMES[c]} {cold[c]:.1f}" for c in CELLS),
              "* WM_PG and WM_PU at 25 C against code, mV:",
-             "* code" + "".join(f"  {c[:14]:>14} PG {c[:14]:>14} PU" for c in CELLS)]
-    lines += ["* " + f"{k:4d}" + "".join(f"  {pass_gate[c][k]:17.1f}  {pull_up[c][k]:17.1f}" for c in CELLS) for k in CODES]
+             "* code" + "".join(f"  {c + ' PG':>18}  {c + ' PU':>18}" for c in CELLS)]
+    lines += ["* " + f"{k:4d}" + "".join(f"  {pass_gate[c][k]:18.1f}  {pull_up[c][k]:18.1f}" for c in CELLS) for k in CODES]
     lines += ["* Test margin minus cold margin at the chosen codes (mV, negative is harsher):"]
     lines += [f"* {NAMES[c]}: pass-gate {signed_pg[c]:.1f}, pull-up {signed_pu[c]:.1f}, "
               f"harsher {min(signed_pg[c], signed_pu[c]):.1f}" for c in CELLS]
