@@ -360,8 +360,10 @@ WEAK_CELLS = {"pg": (12, 3, 0xAA, 0x55), "pu": (19, 5, 0x75, 0x8A)}
 # leave about 5 mV between the cell's bitline level in its test and its flip level. At
 # 0.978 V the pass-gate cell had 2.0 mV and wrote, and at 0.973 V the pull-up cell had
 # 1.5 mV and did not (tracking bench with the marginal cell's shift changed, by hand,
-# tt); both margins move about 0.8 mV a mV of shift.
-GOOD_SHIFTS = {"pg": 0.974, "pu": 0.968}        # V
+# tt); both margins move about 0.8 mV a mV of shift. At k_PG = 4 the pass-gate cell at
+# 0.974 V no longer wrote in its test (screen bench, tt), so its shift was lowered by the
+# 16 mV that one code step costs, over that slope, to 0.954 V, without a tracking run.
+GOOD_SHIFTS = {"pg": 0.954, "pu": 0.968}        # V
 GOOD_CELLS = {"pg": (17, 2, 0x3C, 0xC3), "pu": (10, 3, 0x4B, 0xB4)}
 
 # The weak bitline-contact cell has a resistor between BL and its pass gate that puts its
