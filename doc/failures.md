@@ -92,4 +92,4 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - Hand sizing decks for the contact cells, run on ngspice's own sky130 library file, put the cells 33 to 43 mV below the tracking bench (bitline contact of 255.3 kOhm at -24.0 against +9.1 mV, storage-node contact of 414.4 kOhm at -34.1 against +8.8 mV at -40 C, tt), while the weak pass gate agreed within 1 mV. signoff simulates the kit's combined model set, and a single cell on the model includes of a signoff run folder agreed with the tracking bench within 0.6 mV. The marginal cells were sized with the tracking bench itself (`--at r_bitline_contact=...`, `--at r_node_contact=...`).
 - A DC sweep of eleven single cells in one deck fell into gmin stepping at the first flip and gave every cell the same level (832.9 mV). The hand checks use slow transient ramps, one ramp per deck where cells interact.
 - The weak bitline-contact cell of the screen bench (263 kOhm, -15.8 mV at -40 C and +72.9 mV at 25 C in the tracking bench) did not take its 0 at code 0 with TPG high at tt. For the whole 1 us wordline its node Q sat at 1.378 V, the contact node at 0.87 V and BL12 at 5 mV, because BLB12, which no driver holds during a write, fell to 0.65 V and the complement pass gate no longer helped the flip. The tracking and codes benches hold BLB0 at VDD through 1 Ohm, and a single cell with BLB at VDD flipped in 8 ns. Not fixed, and listed as open.
-- At k_PG = 4 the good pass-gate cell of the screen bench (0.974 V series source) no longer wrote in its test mode (screen_errors 2, good_written 1, tt). Its source is now 0.954 V.
+- At k_PG = 4 the good pass-gate cell of the screen bench (0.974 V series source) no longer wrote in its test mode (screen_errors 2, good_written 1, tt). Its source is now 0.954 V, and both good cells write (good_written 2, screen bench, tt).
