@@ -11,6 +11,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import kit_sigma  # noqa: E402
+import read_current as rc  # noqa: E402
 import slices  # noqa: E402
 import yieldmodel as ym  # noqa: E402
 from spice import Session, SimulationError  # noqa: E402
@@ -238,20 +240,21 @@ def main():
     if min(codes) < 1:
         raise ym.InputError("the model compares each code with the one below it, so codes must be at least 1")
     parts, devices = slices.write_parts(env["SIGNOFF_NETLIST"], directory)
-    sigma = {}
-    for device in slices.DEVICES:
-        name, side = device.split("_")
-        sigma[device] = slices.pelgrom_sigma(next(d for d in devices if d.name.lower() == name))
-
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     rails_deck = slices.top_deck(directory, "model_rails", "PEAT yield model, bench-set rails", header, netlist,
                                  parts, "slice_rails.sp")
     read_deck = slices.top_deck(directory, "model_read", "PEAT yield model, read cell", header, netlist,
                                 parts, "read_cell.sp")
+    current_deck = slices.top_deck(directory, "model_read_current", "PEAT yield model, read current", header, netlist,
+                                   parts, "read_current.sp", extra=[rc.parts(netlist, directory)])
+    read_temp, read_supply = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
     session = Session(directory / "ngspice.log")
     try:
         rails = slices.RailsSlice(session, rails_deck)
         read = slices.ReadCell(session, read_deck)
+        reads = rc.ReadCurrentCell(session, current_deck)
+        kit = kit_sigma.measure(session, directory, header, netlist, read, read_temp, read_supply, devices)
+        sigma = kit.sigma
 
         # GRID OF PASS-GATE SHIFTS
         expect, vlows, grid = Expect(), {}, {}
@@ -272,7 +275,6 @@ def main():
             sensitivity[name] = sensitivity["n_25"]
         for name in ("n_m40_1v62", "n_m40_1v98"):
             sensitivity[name] = sensitivity["n_m40"]
-        read_temp, read_supply = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
         read_nominal, read_slopes = read_inputs(read, sigma, read_temp, read_supply)
 
         inputs = ym.Inputs(shifts, grid, sensitivity, sigma, slices.PASS_GATE, read_nominal, read_slopes)
@@ -282,6 +284,9 @@ def main():
         # POPULATION AND SCREENS
         population = ym.draw_population(sigma, slices.PASS_GATE, zero)
         cells = {name: ym.margins(inputs, population, name) for name in grid}
+        split = rc.nominal_split(env["SIGNOFF_CORNER"], read_supply, read_temp)
+        reading = rc.build(reads, "pass_gate", read_temp, read_supply, sigma, split, rc.needed_split(kit.offsets))
+        read_fail = reading.read_fail(population.draw, population.mismatch)
         figures = {"k_pg": k_pg, "k_pu": k_pu, "cells": population.draw.size,
                    "zero_shift_mv": zero * 1e3, "draw_sigma_mv": population.draw_sigma * 1e3}
         slope = float(-(ym.pchip(shifts, grid["n_m40"])(zero + 0.005) - ym.pchip(shifts, grid["n_m40"])(zero - 0.005)) / 0.01)
@@ -292,7 +297,7 @@ def main():
         cold = cells["n_m40"]
         for mode in ("pg", "pu"):
             for suffix, tag in (("k", ""), ("km1", "_milder")):
-                under, over = ym.screen_fractions(cold, cells[f"{mode}_{suffix}"])
+                under, over = rc.screen_fractions(cold, cells[f"{mode}_{suffix}"], read_fail)
                 figures[f"underscreen_{mode}{tag}_pct"] = under
                 figures[f"overscreen_{mode}{tag}_pct"] = over
                 figures[f"guard_{mode}{tag}_mv"] = ym.guard_window(inputs, f"{mode}_{suffix}") * 1e3
@@ -301,9 +306,11 @@ def main():
 
         # CONVENTIONAL SCREEN
         curves = ym.supply_curves(inputs, population, (LOW, NOMINAL, HIGH), ("n_25_1v62", "n_25", "n_25_1v98"))
-        guardband = ym.conventional_guardband(cold, curves)
+        # Reads catch a cell that fails them, so only the others can need a drop.
+        escapes = np.where(read_fail, np.inf, cold)
+        guardband = ym.conventional_guardband(escapes, curves) if np.any(escapes < 0) else 0.0
         conventional = ym.evaluate_quadratic(curves, NOMINAL - guardband)
-        _, over = ym.screen_fractions(cold, conventional)
+        _, over = rc.screen_fractions(cold, conventional, read_fail)
         figures["guardband_mv"] = guardband * 1e3
         figures["overscreen_conventional_pct"] = over
         figures["guard_conventional_mv"] = conventional_window(inputs, guardband) * 1e3
@@ -316,8 +323,9 @@ def main():
         cold_low = cells["n_m40_1v62"]
         figures["cold_fail_1v62_pct"] = 100 * np.count_nonzero(cold_low < 0) / population.draw.size
         for mode in ("pg", "pu"):
-            figures[f"underscreen_1v62_{mode}_pct"] = ym.screen_fractions(cold_low, cells[f"{mode}_k"])[0]
-            figures[f"underscreen_1v62_{mode}_tester_1v62_pct"] = ym.screen_fractions(cold_low, cells[f"{mode}_k_1v62"])[0]
+            figures[f"underscreen_1v62_{mode}_pct"] = rc.screen_fractions(cold_low, cells[f"{mode}_k"], read_fail)[0]
+            figures[f"underscreen_1v62_{mode}_tester_1v62_pct"] = rc.screen_fractions(cold_low, cells[f"{mode}_k_1v62"],
+                                                                                       read_fail)[0]
 
         # READ
         snm = ym.read_margins(inputs, ym.draw_population(sigma, slices.PASS_GATE, 0.0))
@@ -325,6 +333,8 @@ def main():
         figures["read_snm_nominal_mv"] = min(read_nominal) * 1e3
         figures["read_snm_mean_mv"] = float(np.mean(snm)) * 1e3
         figures["read_snm_sigma_mv"] = float(np.std(snm)) * 1e3
+        figures.update(kit_sigma.figures(kit))
+        figures.update(rc.figures(reads, reading, read_fail, cold, read_temp, read_supply))
 
         # AGREEMENT ON THE TAIL CELLS
         order = np.argsort(np.abs(cold))[:TAIL_CELLS]
