@@ -86,3 +86,8 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - ngspice's `pwl()` in a B-source extends its last segment, so the other bitline of the last tail cell went to 19 V. Every table now ends flat.
 - A slip in the step path moves a tail cell's margin out of its first window, so the bench searches again in a wide window and then a fine one, rather than failing the run.
 - Adding k VDD/96 to V_low(0) overstated the pull-up level by 2.3 mV at code 2 (the write path passes 35.2 of a 37.5 mV step), most of the 3 mV budget of the signed row. The model measures V_low(k) with the bench setting VBLL at k VDD/96 instead.
+- The model's read SNM spread at sf_hot was 13.8 mV against 20.9 mV in the read_snm bench's 30-sample mismatch run. The kit's threshold draw (delvto) matches its matching constants, but a series gate source is not the same shift: at the bias where the read lobe touches the butterfly, one volt of the kit's threshold offset moves the pass gate's current as 1.25 V of gate source would, while the pull-down near its trip point and the pull-up move as about 1.0 V would (64 latches and 32 copies of each device in one seeded netlist). Each sigma is now the kit's matching term times that factor. On the kit's own draws of seeds 1 to 250 the model then gives 17.96 mV against 18.06 mV (paired slope 1.004). Its own 4,000 cells give 15.8 mV, because the 30 seeds of the CI row are a wide draw (blocks of 30 of the 250 give 12.3 to 21.1 mV).
+- A second `.option seed` after the run's header was ignored, since ngspice keeps the first one it reads, so the kit draw stayed at seed 1 whatever the deck asked. The deck now carries the header's lines with its seed replaced, and fails if the header sets no seed.
+- The first kit deck held 64 whole sense amplifiers and took ngspice 27 to 41 s to read, which grows faster than the number of instances. It now holds only the latch devices that carry current into SL, SLB and the tail, which alone set the DC offset, and reads in about 3 s.
+- The kit deck's DC sweeps first named their sources in capitals (vgPD), which ngspice's `dc` command did not find. They are given in lower case.
+- With read failures counted, the first model run stopped in the conventional screen with "no cell fails at -40 C", because every cell of the pass-gate population that fails to write cold also fails reads at tt and sf_hot. The drop is now 0 mV when no cell outside the read failures needs one.
