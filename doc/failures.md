@@ -94,6 +94,8 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The weak bitline-contact cell of the screen bench (263 kOhm, -15.8 mV at -40 C and +72.9 mV at 25 C in the tracking bench) did not take its 0 at code 0 with TPG high at tt. For the whole 1 us wordline its node Q sat at 1.378 V, the contact node at 0.87 V and BL12 at 5 mV, because BLB12, which no driver holds during a write, fell to 0.65 V and the complement pass gate no longer helped the flip. The tracking and codes benches hold BLB0 at VDD through 1 Ohm, and a single cell with BLB at VDD flipped in 8 ns. Not fixed, and listed as open.
 - At k_PG = 4 the good pass-gate cell of the screen bench (0.974 V series source) no longer wrote in its test mode (screen_errors 2, good_written 1, tt). Its source is now 0.954 V, and both good cells write (good_written 2, screen bench, tt).
 
+## Read side of the yield model
+
 - The model's read SNM spread at sf_hot was 13.8 mV against 20.9 mV in the read_snm bench's 30-sample mismatch run. The kit's threshold draw (delvto) matches its matching constants, but a series gate source is not the same shift: at the bias where the read lobe touches the butterfly, one volt of the kit's threshold offset moves the pass gate's current as 1.25 V of gate source would, while the pull-down near its trip point and the pull-up move as about 1.0 V would (64 latches and 32 copies of each device in one seeded netlist). Each sigma is now the kit's matching term times that factor. On the kit's own draws of seeds 1 to 250 the model then gives 17.96 mV against 18.06 mV (paired slope 1.004). Its own 4,000 cells give 15.8 mV, because the 30 seeds of the CI row are a wide draw (blocks of 30 of the 250 give 12.3 to 21.1 mV).
 - A second `.option seed` after the run's header was ignored, since ngspice keeps the first one it reads, so the kit draw stayed at seed 1 whatever the deck asked. The deck now carries the header's lines with its seed replaced, and fails if the header sets no seed.
 - The first kit deck held 64 whole sense amplifiers and took ngspice 27 to 41 s to read, which grows faster than the number of instances. It now holds only the latch devices that carry current into SL, SLB and the tail, which alone set the DC offset, and reads in about 3 s.
