@@ -45,6 +45,7 @@ write of the pattern and access runs is made at one of the two limits.
 | Clock period, normal mode | 20 | | ns |
 | Clock high and low time, normal mode | 10 | | ns |
 | Setup of every input before CLK rises | 0.8 | | ns |
+| Setup of WE rising at ss_cold (open, see below) | 0.85 | | ns |
 | Hold of every input after CLK rises | 0.3 | | ns |
 | Clock to valid DOUT, worst corner | | 6 | ns |
 | Clock high and low time, test modes | 1 | | us |
@@ -60,14 +61,31 @@ on reads that flip every bit (access testbench, CI run of commit 47da46b, 23 Dec
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
 The control testbench measured the setup and hold of each input by bisection
-(`signoff sim signoff/peat.toml control_timing`), with these worst values:
+(`signoff sim signoff/peat.toml control_timing --corner C`, commit 724ae99,
+23 December 2026, ff at -40 C with `--corner ff_hot --at vdd=1.62 --at temp=-40`).
+A positive hold is a time the input must stay after CLK, and a negative one
+means it may change before CLK.
 
-| Input | Setup tt | Setup ss_cold | Hold tt | Hold ss_cold |
-|---|---|---|---|---|
-| CE | 156 ps | 293 ps | -43 ps | -68 ps |
-| WE | 186 ps | 302 ps | -161 ps | -264 ps |
-| A4..A0 | 86 ps | 226 ps | -23 ps | -39 ps |
-| DIN7..DIN0 | 73 ps | 201 ps | -11 ps | -26 ps |
+| Input | tt | ss_cold | ff_hot | ff, 1.62 V, -40 C | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| Setup CE | 194 ps | 370 ps | 130 ps | 210 ps | 209 ps | 236 ps |
+| Setup WE | 225 ps | 842 ps | 161 ps | 216 ps | 265 ps | 256 ps |
+| Setup A4..A0 | 113 ps | 279 ps | 48 ps | 141 ps | 115 ps | 156 ps |
+| Setup DIN7..DIN0 | 88 ps | 242 ps | 36 ps | 116 ps | 90 ps | 118 ps |
+| Hold CE | -57 ps | -70 ps | -43 ps | -35 ps | -59 ps | -61 ps |
+| Hold WE | -175 ps | -292 ps | -123 ps | -179 ps | -190 ps | -231 ps |
+| Hold A4..A0 | -25 ps | -42 ps | -11 ps | -16 ps | -40 ps | -18 ps |
+| Hold DIN7..DIN0 | -13 ps | -29 ps | 1.8 ps | -3.4 ps | -27 ps | -6 ps |
+
+The worst hold is DIN at ff_hot, 1.8 ps, well inside the 0.3 ns of the table
+above. The worst setup is WE rising (a read followed by a write) at ss_cold,
+842 ps, which is over the 0.8 ns of the table. In that search the bench
+counted as failures several offsets at which the access first resolved as a
+read or as both a read and a write, and at which WDEN was still rising at the
+end of the 4 ns window it judges. Widening the CE and WE gate and latch input
+devices two to three times left the figure at 841 ps, so the limit is not the
+speed of that path. The case is open, and until it is resolved WE must rise
+0.85 ns before CLK at the slow corner.
 
 ## Normal operation
 

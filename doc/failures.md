@@ -101,3 +101,7 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The first kit deck held 64 whole sense amplifiers and took ngspice 27 to 41 s to read, which grows faster than the number of instances. It now holds only the latch devices that carry current into SL, SLB and the tail, which alone set the DC offset, and reads in about 3 s.
 - The kit deck's DC sweeps first named their sources in capitals (vgPD), which ngspice's `dc` command did not find. They are given in lower case.
 - With read failures counted, the first model run stopped in the conventional screen with "no cell fails at -40 C", because every cell of the pass-gate population that fails to write cold also fails reads at tt and sf_hot. The drop is now 0 mV when no cell outside the read failures needs one.
+
+## Input timing
+
+- At ss_cold the control testbench gives 842 ps of setup for WE rising (a read followed by a write), over the 0.8 ns the macro is driven with. Within 0.6 ns of the edge at the source the access resolved as a read, as a read and a write together, or as a write whose WDEN was still rising at the end of the 4 ns window that the bench judges. We widened the NAND of CE and WE (0.42 to 0.84 um), the latch's input PMOS (0.64 to 1.26 um) and the RD pull-down (0.42 to 0.84 um) on a copy of the tree, and the ss_cold run gave 841 ps, so the limit is not that path. The change was not kept, and the case is open.
