@@ -432,3 +432,108 @@ the specification and the plan (findings 32 to 36). No requirement was eased.
        element by element (operation, address order and data).
      - march_bench, the planted fault tests/faults/march_down_skip.patch.
 
+
+Fifth reading
+-------------
+
+The tree after the model, the controller and the flow was read with a
+clean-clone CI run, random data through the macro at two more crossings, the
+tracking bench on copies of the tree with one defect added, and single-cell
+DC sweeps of three defect causes at the kit's five sections (findings 37 to
+40). The revised plan for the screen across causes was then read by one
+reviewer who had only the specification, the plan and those figures
+(findings 41 to 44). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 37
+     - The codes were chosen on a weak pass gate alone. A resistive bitline
+       contact loses 86 to 89 mV of write margin from 25 C to -40 C, against
+       37 to 40 mV, so at codes 3 and 3 such a cell a few millivolts below
+       zero at -40 C passed both tests.
+     - serious
+     - The tracking and codes benches carry a marginal cell of each cause
+       (weak pass gate, bitline contact of 255.3 kOhm, storage-node contact
+       of 414.4 kOhm, each near +9 mV at -40 C at tt), the codes are chosen
+       across causes (now 4 and 3), and a row of the project's own,
+       tracking_escape, holds the harsher test at or below the cold for every
+       marginal cell at tt, fs_cold, sf_hot and ss_cold. The screen bench
+       holds a bitline-contact cell 15.8 mV below zero at -40 C.
+     - codes bench (make codes), tracking bench at four corners,
+       tests/test_codes.py, screen bench. Open: at ss_cold the
+       bitline-contact cell escapes by 0.54 mV with three attempts recorded,
+       and the screen bench's contact cell does not write at code 0 (both in
+       the open list).
+   * - 38
+     - The conventional screen was given a VDD drop chosen anew at each
+       corner, and on one cause only. Resistive contacts write better at a
+       lower VDD, so no drop catches them.
+     - serious
+     - The model draws a population for each cause, holds the conventional
+       drop chosen at tt at every corner, and gives the single drop that
+       covers every judged corner with its overscreen. Where no drop catches
+       a cause the model says so.
+     - model bench at five corners.
+   * - 39
+     - The model's read-SNM spread at sf_hot was 13.8 mV against 20.9 mV in
+       the kit's mismatch run, and a weak cell that fails to write cold also
+       fails to read, which the model counted nowhere.
+     - moderate
+     - Each device's sigma is the kit's matching term scaled by the gate
+       shift that one volt of the kit's threshold offset amounts to at the
+       read bias, fitted over a seeded draw of the kit (pass gate 1.25). A
+       cell whose split at the replica trip is below the sense amplifier's
+       offset plus six sigma counts as a read failure, caught by the reads
+       in every mode.
+     - model bench (read_snm_sigma_mv, needed split, read-failure
+       fractions), tests/test_read_current.py. Open: the read-SNM spread is
+       15.8 mV against 20.9 mV of the 30-sample run (18.1 mV in a 250-sample
+       run), with three attempts recorded.
+   * - 40
+     - The datasheet's hold times came from tt and ss_cold, while hold is
+       worst at the fast corners.
+     - minor
+     - control_timing was run at tt, ss_cold, ff_hot, ff at 1.62 V and
+       -40 C, fs_cold and sf_hot. The worst hold is 1.8 ps (DIN, ff_hot).
+     - Datasheet timing table. The same runs found WE rising needs 842 ps of
+       setup at ss_cold against the 0.8 ns the benches drive, which is open.
+   * - 41
+     - "The lowest pair" that catches every cause is met by k_PG = 0 and
+       k_PU = 5, which breaks the locked pull-up row at ss by 4 to 15 mV.
+     - serious
+     - k_PU is chosen first on the nominal and weak-pass-gate cells, then the
+       lowest k_PG that covers every cause, and a pair that breaks a locked
+       tracking row is refused.
+     - tests/test_codes.py (the pair 0 and 5 is refused), tracking rows.
+   * - 42
+     - At 1.62 V a code is 16.9 mV and a resistive cell's margin rises as VDD
+       falls, so a screen judged only against -40 C at its own supply can
+       call itself complete while resistive cells pass.
+     - serious
+     - Each tester supply is judged for each cause against -40 C at 1.62,
+       1.8 and 1.98 V in the model, and on the tracking bench with marginal
+       cells chosen at each supply.
+     - model bench; the tracking target at 1.62 V and 1.98 V.
+   * - 43
+     - Three causes with the present sweeps would take the model bench to
+       2.7 to 4.2 CPU-minutes a corner, and four tracking cells double that
+       bench, which together can pass the 220 CPU-minute budget.
+     - serious
+     - One ngspice session for every cause a corner, the model bench's CPU
+       time printed and held within 3 minutes a corner.
+     - CI's CPU table.
+   * - 44
+     - The storage-node contact writes better cold at ff and fs, so its
+       pull-up guard window was about 68 mV, and cells that already fail at
+       25 C were to be counted as overscreened.
+     - moderate
+     - A cell is good only when it writes at -40, 25 and 125 C, and guard
+       windows are given for each cause at every judged corner.
+     - model bench.
