@@ -506,7 +506,8 @@ reviewer who had only the specification, the plan and those figures
        setup at ss_cold against the 0.8 ns the benches drive, which is open.
    * - 41
      - "The lowest pair" that catches every cause is met by k_PG = 0 and
-       k_PU = 5, which breaks the locked pull-up row at ss by 4 to 15 mV.
+       k_PU = 5, which puts the pull-up test 44 to 55 mV harsher than the cold
+       at ss, past the locked 40 mV row.
      - serious
      - k_PU is chosen first on the nominal and weak-pass-gate cells, then the
        lowest k_PG that covers every cause, and a pair that breaks a locked
