@@ -480,7 +480,9 @@ reviewer who had only the specification, the plan and those figures
        drop chosen at tt at every corner, and gives the single drop that
        covers every judged corner with its overscreen. Where no drop catches
        a cause the model says so.
-     - model bench at five corners.
+     - Not yet: the model by cause does not yet run at every corner within
+       its CPU budget (open list, model_causes). The model bench in this
+       tree still draws the weak pass gate alone.
    * - 39
      - The model's read-SNM spread at sf_hot was 13.8 mV against 20.9 mV in
        the kit's mismatch run, and a weak cell that fails to write cold also
@@ -521,7 +523,8 @@ reviewer who had only the specification, the plan and those figures
      - Each tester supply is judged for each cause against -40 C at 1.62,
        1.8 and 1.98 V in the model, and on the tracking bench with marginal
        cells chosen at each supply.
-     - model bench; the tracking target at 1.62 V and 1.98 V.
+     - Not yet in the model (model_causes); the tracking target at 1.62 V
+       and 1.98 V.
    * - 43
      - Three causes with the present sweeps would take the model bench to
        2.7 to 4.2 CPU-minutes a corner, and four tracking cells double that
@@ -529,7 +532,8 @@ reviewer who had only the specification, the plan and those figures
      - serious
      - One ngspice session for every cause a corner, the model bench's CPU
        time printed and held within 3 minutes a corner.
-     - CI's CPU table.
+     - Not yet: the first cut of the model by cause took 340 to 418 CPU
+       seconds a corner (model_causes).
    * - 44
      - The storage-node contact writes better cold at ff and fs, so its
        pull-up guard window was about 68 mV, and cells that already fail at
@@ -537,4 +541,4 @@ reviewer who had only the specification, the plan and those figures
      - moderate
      - A cell is good only when it writes at -40, 25 and 125 C, and guard
        windows are given for each cause at every judged corner.
-     - model bench.
+     - Not yet (model_causes).

@@ -184,37 +184,69 @@ On the whole write path the tracking runs give cold losses of 38.7 mV (tt),
 36.0 mV (fs_cold), 40.2 mV (sf_hot) and 37.6 mV (ss_cold), all at 1.8 V, so
 the same codes serve every section.
 
-The codes come from `make codes` at tt (see the plot in the datasheet). Each
-is the lowest code at which the 25 C test margin is at or below the -40 C
-normal margin, both for the nominal cell and for a marginal one whose pass gate
-carries a 0.99 V series source, so that its normal margin at -40 C is 8.9 mV.
-The test is then at least as harsh as the cold for both, and no cell that fails
-to write at -40 C writes in its test mode. The marginal cell is the one the
-screen exists for. It flips with its bitline near 0 V and draws a different
-current through the write path than the nominal cell, which flips near 0.87 V.
-Both codes are 3 (k_PG = 3, k_PU = 3, codes run of 23 December 2026 on commit
-ccc01d9, 853 CPU seconds). The rule first used took the code nearest to the
-cold margin in either direction, 2 and 2, and left every test 0.5 to 8.8 mV
-milder than the cold at the judged corners, so a cell whose -40 C margin was
--2.2 mV wrote in both test modes and escaped.
+A cold write failure has more than one cause, and the screen must catch each.
+The tracking and codes testbenches therefore carry the nominal cell and three
+marginal cells on the same bitline and wordline, each put near +9 mV of
+normal margin at -40 C at tt by one defect:
 
-The price of the harsher code is a guard window: a cell whose -40 C margin
-lies within a few millivolts above zero fails its test and would have written
-at -40 C. The window is the signed difference below, test margin minus cold
-margin (negative is harsher), from the tracking bench at each corner:
+| Cause | Defect | -40 C margin at tt |
+|---|---|---|
+| Weak pass gate | 0.99 V in series with the BL-side pass gate's gate | 9.0 mV |
+| Bitline contact | 255.3 kOhm between BL and the pass gate | 9.1 mV |
+| Storage-node contact | 414.4 kOhm between the pass gate and the storage node | 8.8 mV |
 
-| Corner | Pass-gate, nominal | Pass-gate, marginal | Pull-up, nominal | Pull-up, marginal |
-|---|---|---|---|---|
-| tt | -13.7 mV | -9.1 mV | -9.3 mV | -13.9 mV |
-| fs_cold | -14.0 mV | -9.4 mV | -9.6 mV | -18.0 mV |
-| sf_hot | -13.8 mV | -9.0 mV | -9.7 mV | -9.8 mV |
-| ss_cold | -13.7 mV | -6.6 mV | -10.1 mV | -14.7 mV |
+The defect resistors are testbench resistors with no temperature coefficient.
+The causes do not lose the same margin in the cold. From 25 C to -40 C the
+weak pass gate loses 38 mV, the bitline contact 87 mV and the storage-node
+contact 39 mV at tt (codes table below).
 
-These come from `signoff sim signoff/peat.toml tracking` at each corner on
-commit ccc01d9 (23 December 2026), at 1.8 V with both temperatures inside the
-bench. Every value is negative, so at every judged corner the test is harsher
-than the cold for both cells. The yield model turns the window into an
-overscreened fraction.
+The codes come from `make codes` at tt (see the plot in the datasheet). k_PU
+is the lowest code at which the pull-up test is at least as harsh as the cold
+(25 C test margin at or below the -40 C normal margin) for the nominal and
+weak-pass-gate cells. k_PG is then the lowest code at which, for the marginal
+cell of every cause, the harsher of its two test margins is at or below its
+-40 C margin. A pair that would move a locked tracking row past 40 mV is
+refused, since a low k_PG with a high k_PU can meet the cause rule and break
+the pull-up row. The codes are k_PG = 4 and k_PU = 3 (codes run of
+23 December 2026 on the tree of commit ca6658b, 930 CPU seconds). The
+bitline contact is what moved k_PG from 3 to 4. Its pull-up test is milder
+than the cold at every code that the pull-up row allows, so only its
+pass-gate test can catch it. The earlier rules took the nearest code (2 and 2)
+and then the lowest code on the weak pass gate alone (3 and 3), and each let
+some cells that fail at -40 C write in both tests.
+
+The price of the harsher code is a guard window. The signed difference below
+is the test margin minus the -40 C margin (negative is harsher), pass-gate
+test and pull-up test, from the tracking bench at each corner at 1.8 V with
+both temperatures inside the bench (`signoff sim signoff/peat.toml tracking
+--corner tt,fs_cold,sf_hot,ss_cold --at vdd=1.8`, tree of commit 27f4d8d,
+23 December 2026):
+
+| Corner | Nominal | Weak pass gate | Bitline contact | Storage-node contact | Escape (harsher test, worst cause) |
+|---|---|---|---|---|---|
+| tt | -30.7 / -9.6 mV | -24.8 / -14.0 mV | -21.2 / +31.2 mV | -46.5 / -16.8 mV | -21.2 mV |
+| fs_cold | -30.9 / -9.6 mV | -24.8 / -18.0 mV | -6.7 / +53.1 mV | -22.7 / +20.9 mV | -6.7 mV |
+| sf_hot | -30.7 / -9.8 mV | -24.9 / -9.8 mV | -35.6 / +10.5 mV | -68.9 / -50.6 mV | -24.9 mV |
+| ss_cold | -30.5 / -10.1 mV | -21.8 / -14.6 mV | +0.54 / +48.6 mV | -12.8 / +10.0 mV | +0.54 mV |
+
+At tt, fs_cold and sf_hot every marginal cell fails at least one test. At
+ss_cold the bitline-contact cell's pass-gate test is 0.54 mV milder than its
+cold, so a contact cell within about half a millivolt below zero at -40 C
+would pass both tests there. Code 5 catches it (-24.9 mV) but puts the
+pass-gate test 47.4 mV harsher than the cold for the nominal cell, past the
+locked 40 mV row, and k_PU = 4 does not help because that cell's pull-up test
+stays more than 30 mV milder than its cold. The row tracking_escape therefore
+stays open at ss_cold with these three attempts. The locked rows, on the
+nominal and weak-pass-gate cells, are met (track_pg at most 30.9 mV, track_pu
+at most 18.0 mV).
+
+Note that every marginal cell in this table also fails reads, at every
+temperature. A weak pass gate that fails to write at -40 C draws about 5 uA
+of read current against 152 uA for the nominal cell, and a bitline contact
+above about 86 kOhm or a storage-node contact above about 36 kOhm cannot
+build the sense amplifier's needed split before the replica trips (yield
+model, below). For this cell the normal read test at 25 C already rejects
+every cell of these causes that the write screen is aimed at.
 
 ### Margin measurement
 
