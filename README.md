@@ -396,17 +396,31 @@ listed as open.
 In the test modes the wordline stays up for the whole high phase. The screen
 testbench holds two weak cells, one for each mode, made by a series source on
 one pass gate (1.02 V, normal margin 17.3 mV at 25 C at tt, less than the
-cell's cold loss of about 38 mV, so it fails to write at -40 C). They are written at code 0 and then in their own test mode,
-where they must fail. It also holds two good cells that pay for the harsher
-codes. Their sources (0.974 V for the pass-gate test, 0.968 V for the pull-up
-test) put each about 5 mV of bitline level above its flip point in its own
-test, by the slope of 0.8 mV a mV of shift measured on trial shifts of 0.973
-and 0.978 V (tracking bench by hand at tt), so each writes at -40 C, lies just outside its mode's guard window, and
-must write in its test mode. A screen that rejects one counts as a screen
-error. Every other bit is written in both directions. Writes and reads run at
-a 2 us test period. At tt the bench gives 0 screen errors, both weak cells
-caught and both good cells written (`signoff sim signoff/peat.toml screen` on
-commit 2dc43f2, 23 December 2026).
+cell's cold loss of about 38 mV, so it fails to write at -40 C), and a third
+weak cell with a 263 kOhm bitline contact (-15.8 mV at -40 C and +72.9 mV at
+25 C in the tracking bench at tt). Each is written at code 0 and then in the
+test modes, and must fail in at least one. The bench also holds two good cells
+that pay for the harsher codes. Their sources (0.954 V for the pass-gate test
+at k_PG = 4, 0.968 V for the pull-up test) put each a few millivolts of bitline
+level above its flip point in its own test, by the slope of 0.8 mV a mV of
+shift measured on trial shifts (tracking bench by hand at tt), so each writes
+at -40 C, lies just outside its mode's guard window, and must write in its test
+mode. A screen that rejects one counts as a screen error. Every other bit is
+written in both directions. Writes and reads run at a 2 us test period. The
+weak cells read their 0 as a 1 through the sense amplifier (they draw about
+5 uA of read current), so on read cycles the bench lifts the pass-gate shift
+and closes a bench switch across the contact resistor, and judges the writes
+alone.
+
+At tt the bench gives one screen error (SCREENRUN). All three weak cells are
+caught and both good cells are written. The error is the contact cell's
+write at code 0 with TPG high, which is a normal write with a 1 us wordline.
+The write driver holds the high bitline only through the NMOS write switch,
+and during that wordline the cell's own read current pulls BLB down to
+0.65 V while the storage node stalls at 1.38 V. The tracking bench, which sets the codes, holds BLB at
+VDD, and there the same cell flips in 8 ns. So in the test modes a slowly
+flipping cell meets a weaker write than the DC margin measures, and the high
+bitline needs a holder during test-mode writes. The case is open.
 
 ### The drawn array
 
