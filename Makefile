@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/peat.toml
 
-.PHONY: all netlists layout layout_plot flow pattern codes crossings march model plots test unit signoff pending clean
+.PHONY: all netlists layout layout_plot flow pattern codes supply_range crossings march model plots test unit signoff pending clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ codes: netlists
 	$(PYTHON) scripts/codes.py
 	$(PYTHON) scripts/plot_codes.py
 	$(PYTHON) scripts/gen_benches.py
+
+# Tracking at 1.62, 1.8 and 1.98 V with marginal cells sized at each supply; not run in CI.
+supply_range: netlists
+	$(PYTHON) scripts/supply_range.py
 
 # Yield model at the five corners, two at a time, with its table and plot; not run in CI.
 model:

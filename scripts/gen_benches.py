@@ -632,9 +632,11 @@ LEVEL_TIME = 3000.0     # ns, write path and pull-up rail settled
 # MARGINAL CELLS
 # One marginal cell of each cause of cold write failure sits beside the array's own cell,
 # each sized at tt, 1.8 V for a normal margin near +9 mV at -40 C. The contact resistances
-# are deck parameters, so that `signoff sim ... --at r_bitline_contact=V1,V2` sweeps them.
+# and the weak pass gate's source are deck parameters, so that `signoff sim ... --at
+# r_bitline_contact=V1,V2` sweeps them. The source reaches .control through .csparam.
 MARGINAL = ("pass_gate", "bitline_contact", "node_contact")
-GATE_ON = {"pass_gate": 0.99, "bitline_contact": 0.0, "node_contact": 0.0}     # V, series gate source
+SHIFT = 0.99            # V, series gate source of the weak pass gate
+GATE_ON = {"pass_gate": "$shift", "bitline_contact": 0.0, "node_contact": 0.0}  # V, series gate source
 CONTACTS = {"bitline_contact": "255.3k", "node_contact": "414.4k"}               # Ohm
 SHIFT_OFF = 2.5         # V, holds a marginal pass gate off at any wordline level
 STATIC = ["TPG", "TPU", "TCODE2", "TCODE1", "TCODE0", "WLEN", "RA4", "RA3", "RA2", "RA1",
@@ -853,7 +855,8 @@ def tracking(all_codes):
     for b in range(BITS):
         lines += [f"Xmux{b} BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} SL{b} SLB{b} W{b} WB{b} RDB0 RDB1 WR0 WR1 VDD 0 peat_colmux",
                   f"Xdriver{b} D{b} WDEN W{b} WB{b} VBLL VDD 0 peat_write_driver"]
-    lines += ["", "* MARGINAL CELLS", ".param " + " ".join(f"r_{cause}={value}" for cause, value in CONTACTS.items())]
+    lines += ["", "* MARGINAL CELLS", ".param " + " ".join(f"r_{cause}={value}" for cause, value in CONTACTS.items()),
+              f".param shift_pass_gate={SHIFT}", ".csparam shift_pass_gate = {shift_pass_gate}"]
     for cause in MARGINAL:
         lines += [*marginal_cell(cause), f"X{cause} BL0 BLB0 WL{MEASURED_ROW} GATE_{cause} VDD 0 {cause}_cell",
                   f"VGATE_{cause} WL{MEASURED_ROW} GATE_{cause} dc {SHIFT_OFF}"]
@@ -869,7 +872,8 @@ def tracking(all_codes):
     lines += ["EISO ISO 0 BL0 0 1", f"RISO ISO {STORAGE_NODE} 1G",
               *state_ic(), "", ".control",
               *save("v(VDD)", "v(SWEEP)", *(f"v({node})" for _, node in CELLS), "v(VWL)", "v(BL0)", "v(VBLL)"),
-              "tran 1n 2n uic", *keep("vsup", "v(VDD)[0]"), *keep("half", "v(VDD)[0] / 2")]
+              "tran 1n 2n uic", *keep("vsup", "v(VDD)[0]"), *keep("half", "v(VDD)[0] / 2"),
+              *keep("shift", "shift_pass_gate")]
     if not all_codes:
         lines += [*keep("kpg", "kpg"), *keep("kpu", "kpu")]
 
