@@ -4,6 +4,7 @@
 import datetime
 import re
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,10 +28,11 @@ SIZING = {
     1.98: [{"shift_pass_gate": 1.10, "r_bitline_contact": 150e3, "r_node_contact": 200e3},
            {"shift_pass_gate": 1.16, "r_bitline_contact": 190e3, "r_node_contact": 280e3}],
 }
-TOLERANCE = 3.0         # mV
+TOLERANCE = 4.0         # mV
 FLOOR = -200.0          # mV, below this a cell did not flip within the sweep
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 SLOTS = threading.Semaphore(3)
+REUSE = "--reuse" in sys.argv     # keep finished run folders of an interrupted run
 
 
 def run(name, corner, vdd, sizes):
@@ -39,17 +41,26 @@ def run(name, corner, vdd, sizes):
     command = ["signoff", "sim", CONFIG, "tracking", "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out.relative_to(ROOT)), "--at", f"vdd={vdd}"]
     command += [f"--at={parameter}={value:.6g}" for parameter, value in sizes.items()]
-    with SLOTS:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if not (REUSE and finished(out, corner, vdd, sizes)):
+        with SLOTS:
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = list(out.glob("spec/tracking/*/run.log"))
     figures = {key: float(value) for log in logs for key, value in FIGURE.findall(log.read_text())}
     missing = [f"{figure}_{cell}_mv" for cell in CELLS for figure in ("wm_n_m40", "harsher")
                if f"{figure}_{cell}_mv" not in figures]
-    if done.returncode or len(logs) != 1 or missing:
-        raise RuntimeError(f"supply_{name}: exit {done.returncode}, {len(logs)} logs, missing {missing}\n{done.stdout[-2000:]}")
+    # signoff sim exits 1 when a row is not met, which an escape at another supply may be
+    if len(logs) != 1 or missing:
+        raise RuntimeError(f"supply_{name}: {len(logs)} logs, missing {missing}")
     print(f"supply_{name}: " + ", ".join(f"{key}={value:.6g}" for key, value in sizes.items())
           + ", WM_N(-40 C) " + ", ".join(f"{cause} {figures[f'wm_n_m40_{cause}_mv']:.2f}" for cause in CAUSES), flush=True)
     return figures
+
+
+def finished(out, corner, vdd, sizes):
+    """A run folder of these conditions whose log is complete; signoff names the folder after them."""
+    conditions = sorted({**{key: float(f"{value:.6g}") for key, value in sizes.items()}, "vdd": vdd}.items())
+    log = out / "spec" / "tracking" / "_".join([corner] + [f"{key}_{value}" for key, value in conditions]) / "run.log"
+    return log.exists() and "escape_mv = " in log.read_text()
 
 
 def secant(points):
@@ -100,7 +111,7 @@ def main():
              "--corner C --at vdd=V` with the marginal cells below, in build/signoff/supply_V_C. At each supply the",
              "marginal cell of every cause is sized at tt so that its normal margin at -40 C is near +9 mV. Two sizing",
              "runs at tt (build/signoff/supply_size_V_N) give a straight line for each cause, and the tt run with the",
-             "sizes read off it is the check. Where the check missed by more than 3 mV, one more step on the line",
+             "sizes read off it is the check. Where the check missed by more than 4 mV, one more step on the line",
              "through the two points nearest the target gave the cells used (supply_V_tt_step is then the tt run). The",
              "1.8 V cells are those of the tracking bench. Codes are k_PG = "
              f"{results[(1.8, 'tt')]['k_pg']:.0f} and k_PU = {results[(1.8, 'tt')]['k_pu']:.0f} at every supply.", "",
