@@ -105,3 +105,9 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 ## Input timing
 
 - At ss_cold the control testbench gives 842 ps of setup for WE rising (a read followed by a write), over the 0.8 ns the macro is driven with. Within 0.6 ns of the edge at the source the access resolved as a read, as a read and a write together, or as a write whose WDEN was still rising at the end of the 4 ns window that the bench judges. We widened the NAND of CE and WE (0.42 to 0.84 um), the latch's input PMOS (0.64 to 1.26 um) and the RD pull-down (0.42 to 0.84 um) on a copy of the tree, and the ss_cold run gave 841 ps, so the limit is not that path. The change was not kept, and the case is open.
+
+## Tracking across the supply
+
+- The first sizing points at each supply were the 1.8 V cells' sizes moved by about 10 %, and they were far off. At 1.62 V and tt the 255.3 kOhm bitline contact had +244.8 mV and the 414.4 kOhm node contact +509.6 mV at -40 C, and the 0.90 V pass-gate source -38.0 mV. At 1.98 V the 230 kOhm and 375 kOhm contacts did not flip within the sweep (-212.4 mV) and the 0.99 V source had +132.2 mV. The sizing points of scripts/supply_range.py were moved to bracket +9 mV from these runs.
+- scripts/supply_range.py first read the figures from the output of `signoff sim`, which holds only the bench's printed figure and its rows, and it stopped after the first sizing runs. It reads each run's ngspice log instead.
+- `signoff sim` exits 1 when a row of the bench is not met, and at 1.98 V the escape row was (+15.8 and +35.1 mV in the two sizing runs), so the script took the exit code for a crash and stopped. It now fails only on a missing log or figure.
