@@ -162,6 +162,10 @@ def read_inputs(read, sigma, temp, supply):
 
 
 WIDE_WINDOW = 0.3      # V, second pass for a cell that missed its first window
+# A cell thrown across its fold by the approach step flips above a wide window, and
+# the narrow pass around that level then finds nothing, so the search runs wide and
+# narrow twice before it gives up.
+SEARCH_ATTEMPTS = 5
 
 
 def transistor_side(session, env, parts, tails, model, codes, rails):
@@ -186,7 +190,7 @@ def transistor_side(session, env, parts, tails, model, codes, rails):
     centre = {"n_m40": list(model["n_m40"]), "n_25": list(model["n_25"]), "pg": list(model["pg_k"])}
     found = {mode: [None] * len(tails) for mode in modes}
     window, low_levels = slices.TABLE_WINDOW, None
-    for attempt in range(3):
+    for attempt in range(SEARCH_ATTEMPTS):
         pending = sorted({j for mode in modes for j in range(len(tails)) if found[mode][j] is None})
         if not pending:
             break

@@ -1,6 +1,6 @@
 // March C- controller that runs the PEAT write screen.
 module peat_march #(
-  parameter int K_PG = 3,               // pass-gate test code
+  parameter int K_PG = 4,               // pass-gate test code
   parameter int K_PU = 3,               // pull-up test code
   parameter int TEST_HALF_CYCLES = 50,  // 1 us at 50 MHz
   parameter int SETTLE_CYCLES = 350     // 7 us at 50 MHz

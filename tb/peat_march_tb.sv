@@ -2,7 +2,7 @@
 
 // Compares every access with March C- over both backgrounds, element by element.
 module peat_march_checker #(
-  parameter int K_PG = 3,
+  parameter int K_PG = 4,
   parameter int K_PU = 3
 ) (
   input logic       macro_clk,
@@ -124,7 +124,7 @@ endmodule
 // Controller, macro model and stream checker at one temperature.
 module peat_march_rig #(
   parameter int TEMPERATURE = 25,
-  parameter int K_PG = 3,
+  parameter int K_PG = 4,
   parameter int K_PU = 3
 ) (
   input logic clk,

@@ -286,7 +286,7 @@ pass-gate test. The bench prints `failures`, the sum of wrong reports, stream
 errors and model violations. The reset test starts Icarus with every signal
 unknown, applies the reset, runs one screen in each mode and prints
 `unknown_outputs`, the number of output bits that are X or Z in any cycle
-after the first reset edge. Both are 0 with the codes at k_PG = 3 and k_PU = 3
+after the first reset edge. Both are 0 with the codes at k_PG = 4 and k_PU = 3
 (`signoff sim signoff/peat.toml march --corner tt`).
 
 ## Measured figures

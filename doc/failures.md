@@ -111,3 +111,5 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 - The first sizing points at each supply were the 1.8 V cells' sizes moved by about 10 %, and they were far off. At 1.62 V and tt the 255.3 kOhm bitline contact had +244.8 mV and the 414.4 kOhm node contact +509.6 mV at -40 C, and the 0.90 V pass-gate source -38.0 mV. At 1.98 V the 230 kOhm and 375 kOhm contacts did not flip within the sweep (-212.4 mV) and the 0.99 V source had +132.2 mV. The sizing points of scripts/supply_range.py were moved to bracket +9 mV from these runs.
 - scripts/supply_range.py first read the figures from the output of `signoff sim`, which holds only the bench's printed figure and its rows, and it stopped after the first sizing runs. It reads each run's ngspice log instead.
 - `signoff sim` exits 1 when a row of the bench is not met, and at 1.98 V the escape row was (+15.8 and +35.1 mV in the two sizing runs), so the script took the exit code for a crash and stopped. It now fails only on a missing log or figure.
+- The March bench gave 7 failures after the codes moved to 4 and 3, because the controller's default K_PG was still 3 and the bench checks that the controller drives the chosen codes. The default is now 4. The guard did its job, and it is kept.
+- Under the planted TCODE1 and TCODE2 swap, code 4 becomes the milder code 2, and one tail cell was thrown across its fold by the approach step, flipped 0.22 V above its wide window, and then found nothing in the narrow pass around that level. The model bench stopped with an error instead of a figure, so the fault was not counted as caught. The transistor-side search now runs wide and narrow twice before it gives up (model_agreement 36.0 mV with the fault at tt).

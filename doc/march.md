@@ -30,7 +30,7 @@ which it divides from the system clock.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| K_PG | 3 | Code driven on TCODE in the pass-gate test |
+| K_PG | 4 | Code driven on TCODE in the pass-gate test |
 | K_PU | 3 | Code driven on TCODE in the pull-up test |
 | TEST_HALF_CYCLES | 50 | Test-mode CLK high and low time, in system cycles (1 us) |
 | SETTLE_CYCLES | 350 | Wait after TPG or TPU rises, in system cycles (7 us) |
@@ -100,5 +100,5 @@ pass-gate test. The bench prints `failures`, the sum of wrong reports, stream
 errors and model violations. The reset test starts Icarus with every signal
 unknown, applies the reset, runs one screen in each mode and prints
 `unknown_outputs`, the number of output bits that are X or Z in any cycle
-after the first reset edge. Both are 0 with the codes at k_PG = 3 and k_PU = 3
+after the first reset edge. Both are 0 with the codes at k_PG = 4 and k_PU = 3
 (`signoff sim signoff/peat.toml march --corner tt`).
