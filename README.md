@@ -60,16 +60,17 @@ transistor sweeps on a one-column slice at the same corner.
 | DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) |
 | Supply current, 50 MHz | at most 100 uA | 96.1 uA (tt) |
 | Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) |
-| Tracking, pass-gate test, k_PG = 3 | within 40 mV | 13.95 mV (fs_cold), 13.75 mV (sf_hot) |
-| Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.71 mV (ss_cold) |
-| Screen errors, both modes, at tt | 0 | 0, with both weak cells caught and both good cells written |
+| Tracking, pass-gate test, k_PG = 4 | within 40 mV | 30.87 mV (fs_cold), 30.70 mV (sf_hot) |
+| Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.62 mV (ss_cold) |
+| Harsher test minus cold, every cause's marginal cell | at most 0 mV (own row) | +0.54 mV (ss_cold, open), -6.67 mV (fs_cold), -24.88 mV (sf_hot), -21.2 mV (tt) |
+| Screen errors, both modes, at tt | 0 | 1 (open), with all three weak cells caught and both good cells written |
 | Test rail against its nominal level, 2 us test clock | at most 2 mV | 0.13 mV (tt) |
-| Rail past its final level on entry, codes in use | at most 20 mV (plan) | 3.42 mV (ff_hot) |
-| Model against transistors, each margin of 8 tail cells | at most 15 mV | 0.57 mV (ss_cold) |
-| Model against transistors, signed test-minus-cold difference | at most 3 mV | 0.79 mV (ss_cold) |
-| Overscreened fraction (stretch), model | at most 2 % | 1.08 % (fs_cold), 0.68 % (sf_hot) |
+| Rail past its final level on entry, codes in use | at most 20 mV (plan) | 6.10 mV (ff_hot) |
+| Model against transistors, each margin of 8 tail cells | at most 15 mV | 0.59 mV (ss_cold) |
+| Model against transistors, signed test-minus-cold difference | at most 3 mV | 0.56 mV (sf_hot) |
+| Overscreened fraction (stretch), model | at most 2 % | 0 at fs_cold and sf_hot (1.33 % at ff_hot) |
 | March C- bench failures, reset test unknown outputs | 0, 0 | 0, 0 |
-| Controller flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 10.11 ns, 0.17 ns |
+| Controller flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 9.93 ns, 0.16 ns |
 | Bitline capacitance, array alone | at most 25 fF | 15.82 fF (ss_cold), 15.45 fF at tt |
 
 The four planted faults (a swapped data bit in the access bench, a dropped via
@@ -294,46 +295,113 @@ a second slice on peat_stepgen, with the pins driven and the codes from
 `benches/screen_codes.sp`, all cells of one mode in one DC sweep. `make model` runs the
 five corners and draws `doc/plots/model_margins.png`.
 
-The draw is half-normal (weaker pass gates only). Its scale is 531 mV
-(fs_cold) to 685 mV (sf_hot), so that 9.6 to 9.7 % of the cells fail to write
-at -40 C, and its density at the zero-margin shift is 0.038 to 0.049 % of the
-population per mV of -40 C margin. At the codes in use (3 and 3) and one step
-milder (2 and 2), the model bench of the CI run above gives:
+Each device's threshold sigma is the kit's matching term scaled by the gate
+shift that one volt of the kit's own threshold offset amounts to at the
+device's bias in the read. The bench finds that scale on a seeded draw of the
+kit (32 copies of each cell device with the kit's mismatch switched on), and
+it is 1.25 for the pass gate and about 1.0 for the pull-down and the pull-up.
+A series gate source and the kit's threshold offset are not the same shift,
+which is why Pelgrom terms from W and L alone gave 13.8 mV of read-SNM spread
+at sf_hot. With the scale the model matches the kit draw by draw (17.96
+against 18.06 mV over seeds 1 to 250 at sf_hot), but its own population gives
+15.8 mV against the 20.9 mV of the read_snm bench's 30-sample run, whose
+seeds happen to make a wide draw (18.1 mV over 250 samples). That item is
+open with its three attempts.
 
-| Corner | PG under / over, k = 3 | PG window | PU under / over, k = 3 | PU window | PG under, k = 2 | PU under, k = 2 |
-|---|---|---|---|---|---|---|
-| tt | 0 / 0.60 % | 9.0 mV | 0 / 0.83 % | 13.9 mV | 0.30 % | 0.18 % |
-| ss_cold | 0 / 0.53 % | 6.9 mV | 0 / 0.93 % | 12.6 mV | 0.30 % | 0.23 % |
-| ff_hot | 0 / 0.73 % | 10.7 mV | 0 / 0.80 % | 15.0 mV | 0.15 % | 0.03 % |
-| fs_cold | 0 / 0.80 % | 9.7 mV | 0 / 1.08 % | 14.0 mV | 0.20 % | 0.10 % |
-| sf_hot | 0 / 0.50 % | 8.5 mV | 0 / 0.68 % | 13.9 mV | 0.33 % | 0.18 % |
+The model also counts read failures. The sense amplifier's needed split is
+its offset mean plus six sigma over 64 seeded copies (77.7 mV at tt), and a
+cell's split at SAE is the access bench's nominal split scaled by the cell's
+read current over the nominal cell's. At tt the weak screen cell (1.02 V
+series source) draws 5.36 uA against 151.7 uA and builds 20.6 mV, so it fails
+reads, as it did in the screen bench. A pass-gate shift above 867 mV fails
+reads, and the zero-margin shift at -40 C is 1000 mV, so every cell of the
+accelerated population that fails to write at -40 C also fails reads at every
+temperature. The model counts such a cell as a read failure, caught by the
+normal read test and by the screen's reads in every mode, and not as an
+escape or an overscreen.
 
-The window is the band of -40 C margin that the test rejects although the
-cell writes cold. At k = 2 it is negative (-2.3 to -8.6 mV), so cells escape.
-The window times the density reproduces the counted overscreen within about a
-third (0.38 against 0.60 % in the pass-gate test at tt). No cell of the
-population fails a read (nominal read SNM 227 to 412 mV, model sigma about
-14 mV).
+At the codes in use (4 and 3) and one step milder (3 and 2), the model bench
+of the CI run above (commit f55ee38) gives:
 
-A conventional screen, VDD lowered at 25 C with no step, needs 50.9 mV
-(ff_hot) to 60.4 mV (ss_cold) of supply drop to catch every -40 C failure, and
-at its own corner's drop it rejects no good cell. The reference talk's 140 mV
-and 3.0 % against 10 mV and 0.7 % is therefore not reproduced here. This cell's
-cold loss is the same at every process section (37 mV), which is what lets a
-code fixed at tt track, and it lets a VDD drop track as well. What the
-conventional screen still needs is a drop chosen at each corner, while the
-codes are fixed at tt. A single drop has to be the largest (60.4 mV), and
-that is 9.5 mV of supply more than ff_hot needs. The model does not compute
-the overscreen of that fixed drop. The PLT screen's own overscreen comes from
-the coarse code step (17 mV of margin a code), not from process tracking.
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Cells failing to write at -40 C, 1.8 V | 9.9 % | 9.85 % | 9.95 % | 10.0 % | 9.75 % |
+| Of those, also failing reads | 9.9 % | 9.85 % | 7.68 % | 10.0 % | 9.75 % |
+| Cells failing reads | 15.3 % | 29.9 % | 7.68 % | 27.3 % | 22.3 % |
+| Pass-gate shift that fails reads / fails writes at -40 C | 867 / 1000 mV | 575 / 925 mV | 1140 / 1067 mV | 579 / 873 mV | 824 / 1127 mV |
+| Under / over, pass-gate test, k = 4 | 0 / 0 | 0 / 0 | 0 / 1.33 % | 0 / 0 | 0 / 0 |
+| Under / over, pull-up test, k = 3 | 0 / 0 | 0 / 0 | 0 / 0.83 % | 0 / 0 | 0 / 0 |
+| Guard window, pass-gate / pull-up, k = 4 and 3 | 25.0 / 13.9 mV | 22.6 / 12.6 mV | 26.4 / 15.0 mV | 25.7 / 14.0 mV | 24.5 / 13.9 mV |
+| Guard window one step milder, k = 3 and 2 | 9.0 / -3.2 mV | 6.9 / -4.5 mV | 10.7 / -2.3 mV | 9.7 / -3.0 mV | 8.6 / -3.4 mV |
+| Under, pull-up test, k = 2 | 0 | 0 | 0.10 % | 0 | 0 |
+| Conventional VDD drop to catch every write-only cold failure, its overscreen | none needed | none needed | 52.6 mV, 0 | none needed | none needed |
+| Cells failing at -40 C, 1.62 V | 16.0 % | 16.5 % | 15.6 % | 17.0 % | 15.0 % |
+| Underscreened against 1.62 V, screen at 1.8 V, PG / PU | 0.65 / 0.65 % | 0 / 0 | 4.3 / 4.8 % | 0 / 0 | 0 / 0 |
+| Underscreened against 1.62 V, screen at 1.62 V | 0 | 0 | 0 | 0 | 0 |
+| Density at the zero-margin shift | 0.043 %/mV | 0.047 %/mV | 0.039 %/mV | 0.049 %/mV | 0.038 %/mV |
+| Read SNM sigma, model | 15.4 mV | 14.9 mV | 16.2 mV | 16.4 mV | 15.8 mV |
+| Model against transistors, worst margin / signed difference | 0.51 / 0.46 mV | 0.59 / 0.55 mV | 0.33 / 0.50 mV | 0.50 / 0.50 mV | 0.45 / 0.56 mV |
 
-The screen runs at 1.8 V while the radio runs cold down to 1.62 V. Against
--40 C at 1.62 V, where 14.9 to 16.9 % of the population fails, the screen at
-25 C and 1.8 V misses 4.4 to 6.4 % of the cells in either mode. The same codes
-run at 25 C and 1.62 V miss none at any corner, so the tester must run the
-screen at the lowest supply.
+The draw is half-normal (weaker pass gates only), scaled so that about one
+cell in ten fails to write at -40 C at every corner. At four corners every
+such cell also fails reads, so neither screen underscreens or overscreens any
+cell there and no conventional drop is needed. At ff_hot the read threshold
+(1140 mV of shift) lies above the write threshold (1067 mV), 2.3 % of the
+cells fail to write cold and still read, and the screen acts on them: the
+pass-gate test overscreens 1.33 % and the pull-up test 0.83 %, with no escape.
+A conventional screen needs 52.6 mV of VDD drop at ff_hot, with no
+overscreen. The guard windows say where each test stands for a cell that
+reads. At k = 4 and 3 they are positive (the test is harsher than the cold),
+and one step milder the pull-up window is negative, so k_PU = 2 lets 0.10 % of
+the cells escape at ff_hot. The reference talk's 140 mV and 3.0 % against
+10 mV and 0.7 % (conventional against PLT, at SF) has no counterpart on this
+cell: at sf the cells that the write screen is aimed at already fail reads.
+Against -40 C at 1.62 V the screen at 1.8 V misses 0.65 % at tt and 4.3 to
+4.8 % at ff_hot, and the same codes run at 1.62 V miss none. The model by
+cause, with populations for the bitline and storage-node contacts and a
+conventional drop held from tt, is not built in this tree yet (open list).
+The plot below is from the model run of commit f9c0c39 at the earlier codes
+(3 and 3), before the read verdict, and was not redrawn.
 
 ![Yield model](doc/plots/model_margins.png)
+
+### Tester supply
+
+The screen is set at 25 C and 1.8 V, while the radio runs cold anywhere from
+1.62 to 1.98 V. `make supply_range` runs the tracking testbench at 1.62, 1.8
+and 1.98 V at the four judged corners, with each cause's marginal cell sized
+at tt at that supply for +9 mV at -40 C, and writes `doc/supply_range.md`
+(`python3 scripts/supply_range.py --reuse` on commit 7fb7bcc, 23 December
+2026, of which six of the 18 runs were kept from an interrupted run of the
+same decks on commit 9c08e8e). The harsher test minus the cold at the same
+supply, worst cause (mV):
+
+| Corner | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|
+| tt | -20.0 | -21.2 | +33.1 |
+| fs_cold | -19.8 | -6.7 | +56.4 |
+| sf_hot | -20.8 | -24.9 | +13.1 |
+| ss_cold | -16.4 | +0.5 | +68.4 |
+
+At 1.62 V every cause's harsher test is at or below its own cold margin at
+every judged corner. At 1.98 V both resistive contacts escape at every
+corner, because their cold loss rises with the supply (24, 87 and 142 mV for
+the bitline contact at tt) faster than the step, which is k VDD/96. The weak
+pass gate tracks at every supply (-16 to -30 mV).
+
+This testbench compares test and cold at one supply. The causes move in
+opposite directions with the supply: the weak pass gate's -40 C margin falls
+as VDD falls (the 0.99 V cell is -108 mV at 1.62 V and +132 mV at 1.98 V),
+while a resistive contact's rises (the 255.3 kOhm cell is about +245 mV at
+1.62 V). These figures are from tracking runs at tt with the 1.8 V cells, the
+first sizing runs of scripts/supply_range.py on commit 9c08e8e. So a tester at 1.62 V passes contact cells that fail at -40 C at
+1.8 or 1.98 V, and a tester at 1.98 V misses contact cells even against a
+cold 1.98 V. At codes 4 and 3 no single tester supply, and no pair, covers a
+radio that runs cold anywhere from 1.62 to 1.98 V for the resistive causes.
+For the weak pass gate alone the yield model finds that the codes run at 1.62 V miss no cell against -40 C at 1.62 V, while the screen at 1.8 V misses up to 4.8 % (ff_hot), so the tester should run the screen at 1.62 V. Every
+resistive cell in these runs (186.9 to 701.5 kOhm) is far above the 86 and
+36 kOhm at which the contacts start to fail reads at tt, so on this cell the
+normal read test rejects them at any supply.
 
 ### Read timing from the replica bitline
 
@@ -379,13 +447,13 @@ code 0 to the code about 2.2 us later. The loop then follows a step of
 k VDD/96 from a rail it already holds. Everything resets at once when the mode
 ends. The tester must wait 7 us after raising TPG or TPU before the first
 write, which covers the settling to 2 mV at every corner, at the codes in use
-(6.66 us at most, sf_hot) and at code 7 (6.59 us at most, ss_cold).
+(6.64 us at most, sf_hot, CI run of commit f55ee38) and at code 7 (6.59 us at most, ss_cold).
 
 The entry testbench (benches/entry.sp, on the step testbench's loads) enters
 both modes at the codes in use and again at code 7, each set from its own
 operating point, with TCODE set ahead of the mode pin as a tester sets it.
-At the codes in use the rail passes its final level by at most 3.4 mV
-(pull-up, ff_hot). At code 7 it passes by 20.6 mV (pass-gate) and 22.5 mV
+At the codes in use (4 and 3) the rail passes its final level by at most
+6.1 mV (pass-gate, ff_hot, CI run of commit f55ee38). At code 7 it passes by 20.6 mV (pass-gate) and 22.5 mV
 (pull-up) at ff_hot, over the 20 mV that the design allows, and by 15.7 mV at
 most at the other corners (`signoff sim signoff/peat.toml entry` at each
 corner, 23 December 2026). Code 7 is not used by the screen, and the case is

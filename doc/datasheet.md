@@ -125,64 +125,74 @@ clock.
 | k_PU | 3 | `make codes` at tt, 1.8 V |
 
 The first test write must come at least 7 us after TPG or TPU rises. On entry
-the rail passes its final level by at most 3.4 mV at the codes in
-use and settles to within 2 mV of it in at most 6.66 us (entry
+the rail passes its final level by at most 6.1 mV at the codes in
+use and settles to within 2 mV of it in at most 6.64 us (entry
 testbench on the step testbench's loads, every corner at its own supply and
-temperature, CI run of commit 47da46b, 23 December 2026). At code 7, the largest step, the pass-gate rail passes
+temperature, CI run of commit f55ee38, 23 December 2026). At code 7, the largest step, the pass-gate rail passes
 its level by up to 20.6 mV and the pull-up rail by up to
 22.5 mV at ff_hot, against the 20 mV that the design allows. The screen
 does not use code 7, and that case is open.
 
 ## The screen
 
-Each code is the lowest at which the 25 C test margin is at or below the
--40 C normal margin, both for the nominal cell and for a marginal cell whose
-pass-gate threshold is raised until its -40 C margin is 8.9 mV, so the test is
-at least as harsh as the cold. The signed difference, test margin minus cold
-margin, is the guard window that this costs (tracking testbench at 1.8 V,
-CI run of commit 47da46b, 23 December 2026):
+The codes are k_PG = 4 and k_PU = 3, chosen once at tt and 1.8 V from the
+codes testbench. k_PU is the lowest code at which the pull-up test is at least
+as harsh as the cold for the nominal cell and a weak-pass-gate cell. k_PG is
+then the lowest code at which every cause's marginal cell (weak pass gate,
+255.3 kOhm bitline contact, 414.4 kOhm storage-node contact, each near +9 mV
+at -40 C at tt) fails at least one of the two tests, without moving a locked
+tracking row past 40 mV. The signed difference, test margin minus -40 C
+margin (negative is harsher), pass-gate test and pull-up test, is the guard
+window this costs (tracking testbench at 1.8 V, `signoff sim signoff/peat.toml tracking` on the tree of commit 27f4d8d, 23 December 2026, the same as the CI run of commit f55ee38 at the three locked corners):
 
-| Corner | Pass-gate, nominal | Pass-gate, marginal | Pull-up, nominal | Pull-up, marginal |
+| Corner | Nominal | Weak pass gate | Bitline contact | Storage-node contact |
 |---|---|---|---|---|
-| tt | -13.7 mV | -9.1 mV | -9.3 mV | -13.9 mV |
-| fs_cold | -14.0 mV | -9.4 mV | -9.6 mV | -18.0 mV |
-| sf_hot | -13.8 mV | -9.0 mV | -9.7 mV | -9.8 mV |
-| ss_cold | -13.7 mV | -6.6 mV | -10.1 mV | -14.7 mV |
+| tt | -30.7 / -9.6 mV | -24.8 / -14.0 mV | -21.2 / +31.2 mV | -46.5 / -16.8 mV |
+| fs_cold | -30.9 / -9.6 mV | -24.8 / -18.0 mV | -6.7 / +53.1 mV | -22.7 / +20.9 mV |
+| sf_hot | -30.7 / -9.8 mV | -24.9 / -9.8 mV | -35.6 / +10.5 mV | -68.9 / -50.6 mV |
+| ss_cold | -30.5 / -10.1 mV | -21.8 / -14.6 mV | +0.54 / +48.6 mV | -12.8 / +10.0 mV |
 
-The tt row is from the codes run that chose the codes (`make codes`), the
-others from the CI run. Every value is negative, so for both cells each test
-is harsher than the cold at every judged corner.
+Every marginal cell fails at least one test at tt, fs_cold and sf_hot. At
+ss_cold the bitline contact's harsher test is 0.54 mV milder than its cold,
+and no fixed pair of codes that keeps the locked rows catches it (k_PG = 5
+puts the nominal cell's pass-gate test 47.4 mV from the cold). This is an
+open item.
 
-A cell whose -40 C margin lies inside the window fails its test and would
-still have written at -40 C. The yield model turns the window into fractions
-of an accelerated population of 4,000 cells:
+Every cell that these tests are aimed at also fails reads. A cell's bitline
+split at SAE must exceed the sense amplifier's offset plus six sigma (77.7 mV
+at tt), and a weak pass gate fails that from 867 mV of shift, a bitline
+contact from 86 kOhm and a storage-node contact from 36 kOhm, all well short
+of the defects that stop a write at -40 C. The normal read test at 25 C
+therefore rejects them at four corners. At ff_hot the read threshold lies
+above the write threshold, and the screen acts on cells that read. The yield model, on an accelerated population of 4,000 weak-pass-gate
+cells, gives (CI run of commit f55ee38, 23 December 2026):
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Cells failing at -40 C, 1.8 V | 9.7 % | 9.7 % | 9.6 % | 9.7 % | 9.7 % |
-| Underscreened, either mode, k = 3 | 0 | 0 | 0 | 0 | 0 |
-| Overscreened, pass-gate test, k = 3 | 0.60 % | 0.53 % | 0.73 % | 0.80 % | 0.50 % |
-| Overscreened, pull-up test, k = 3 | 0.83 % | 0.93 % | 0.80 % | 1.08 % | 0.68 % |
-| Guard window, pass-gate / pull-up, k = 3 | 9.0 / 13.9 mV | 6.9 / 12.6 mV | 10.7 / 15.0 mV | 9.7 / 14.0 mV | 8.5 / 13.9 mV |
-| Underscreened, pass-gate / pull-up, k = 2 | 0.30 / 0.18 % | 0.30 / 0.23 % | 0.15 / 0.03 % | 0.20 / 0.10 % | 0.33 / 0.18 % |
-| Conventional screen, VDD drop to catch every cold failure | 56.3 mV | 60.4 mV | 50.9 mV | 56.1 mV | 58.5 mV |
-| Cells failing at -40 C, 1.62 V | 15.8 % | 16.3 % | 15.4 % | 16.9 % | 14.9 % |
-| Underscreened against 1.62 V, screen at 1.8 V, PG / PU | 5.5 / 5.3 % | 6.1 / 5.7 % | 5.0 / 5.0 % | 6.4 / 6.1 % | 4.6 / 4.5 % |
+| Cells failing to write at -40 C, 1.8 V | 9.9 % | 9.85 % | 9.95 % | 10.0 % | 9.75 % |
+| Of those, also failing reads | 9.9 % | 9.85 % | 7.68 % | 10.0 % | 9.75 % |
+| Cells failing reads | 15.3 % | 29.9 % | 7.68 % | 27.3 % | 22.3 % |
+| Pass-gate shift that fails reads / fails writes at -40 C | 867 / 1000 mV | 575 / 925 mV | 1140 / 1067 mV | 579 / 873 mV | 824 / 1127 mV |
+| Under / over, pass-gate test, k = 4 | 0 / 0 | 0 / 0 | 0 / 1.33 % | 0 / 0 | 0 / 0 |
+| Under / over, pull-up test, k = 3 | 0 / 0 | 0 / 0 | 0 / 0.83 % | 0 / 0 | 0 / 0 |
+| Guard window, pass-gate / pull-up, k = 4 and 3 | 25.0 / 13.9 mV | 22.6 / 12.6 mV | 26.4 / 15.0 mV | 25.7 / 14.0 mV | 24.5 / 13.9 mV |
+| Guard window one step milder, k = 3 and 2 | 9.0 / -3.2 mV | 6.9 / -4.5 mV | 10.7 / -2.3 mV | 9.7 / -3.0 mV | 8.6 / -3.4 mV |
+| Under, pull-up test, k = 2 | 0 | 0 | 0.10 % | 0 | 0 |
+| Conventional VDD drop to catch every write-only cold failure, its overscreen | none needed | none needed | 52.6 mV, 0 | none needed | none needed |
+| Cells failing at -40 C, 1.62 V | 16.0 % | 16.5 % | 15.6 % | 17.0 % | 15.0 % |
+| Underscreened against 1.62 V, screen at 1.8 V, PG / PU | 0.65 / 0.65 % | 0 / 0 | 4.3 / 4.8 % | 0 / 0 | 0 / 0 |
 | Underscreened against 1.62 V, screen at 1.62 V | 0 | 0 | 0 | 0 | 0 |
-| Model against transistors, worst margin / signed difference | 0.51 / 0.46 mV | 0.57 / 0.79 mV | 0.28 / 0.28 mV | 0.34 / 0.57 mV | 0.54 / 0.28 mV |
+| Density at the zero-margin shift | 0.043 %/mV | 0.047 %/mV | 0.039 %/mV | 0.049 %/mV | 0.038 %/mV |
+| Read SNM sigma, model | 15.4 mV | 14.9 mV | 16.2 mV | 16.4 mV | 15.8 mV |
+| Model against transistors, worst margin / signed difference | 0.51 / 0.46 mV | 0.59 / 0.55 mV | 0.33 / 0.50 mV | 0.50 / 0.50 mV | 0.45 / 0.56 mV |
 
-The figures come from the model bench of the same CI run. The accelerated
-draw on the pass-gate threshold is half-normal, with a density of 0.038 to
-0.049 % of the cells per mV of -40 C margin at the zero-margin shift, so a
-guard window of 10 mV costs about 0.4 %. The conventional screen needs a
-different drop at each corner and rejects no good cell at its own corner's
-drop, so on this cell it does not overscreen more than the PLT screen; a
-single drop must be the largest, 60.4 mV. The PLT screen's price is its code
-step of about 17 mV of margin.
-
-The screen at 1.8 V does not cover a radio that runs cold at 1.62 V. Run at
-25 C and 1.62 V with the same codes, it misses no cold failure at 1.62 V at any
-corner, so the tester should run the screen at the lowest supply.
+The tester supply is treated in the README (section Tester supply) and in
+`doc/supply_range.md`. In short, at 1.62 V every cause's harsher test is at or
+below its own cold margin at every judged corner, at 1.98 V both resistive
+contacts escape by 9 to 68 mV, and the causes move in opposite directions
+with the supply, so no single tester supply covers a radio that runs cold
+anywhere from 1.62 to 1.98 V for the resistive causes. These cells fail reads
+at every supply.
 
 ## March C- controller
 
@@ -291,7 +301,7 @@ after the first reset edge. Both are 0 with the codes at k_PG = 4 and k_PU = 3
 
 ## Measured figures
 
-The figures come from the CI run of commit 47da46b, 23 December 2026 (`bash .ci/run`), with the
+The figures come from the CI run of commit f55ee38, 23 December 2026 (`bash .ci/run`), with the
 extracted array in every testbench that holds it, unless another run is named.
 
 | Figure | Condition | Value | Run |
@@ -308,19 +318,20 @@ extracted array in every testbench that holds it, unless another run is named.
 | Step error, mean + 3 sigma | tt, 20 samples | 4.48 mV | step |
 | Phase margin, pass-gate and pull-up buffers, real rail load | ff_hot (worst) | 61.0 and 57.8 deg | loop, five corners |
 | DC loop gain, pass-gate and pull-up buffers | sf_hot (worst) | 61.7 and 61.8 dB | loop, five corners |
-| Tracking, pass-gate test at 25 C against normal at -40 C | fs_cold (worst), 1.8 V | 13.95 mV | tracking |
-| Tracking, pull-up test at 25 C against normal at -40 C | ss_cold, 1.8 V | 14.71 mV | tracking |
-| Screen errors, weak cells caught, good cells written | tt, 2 us test clock | 0, 2, 2 | screen, tt |
+| Tracking, pass-gate test at 25 C against normal at -40 C | fs_cold (worst), 1.8 V | 30.87 mV | tracking |
+| Tracking, pull-up test at 25 C against normal at -40 C | ss_cold, 1.8 V | 14.62 mV | tracking |
+| Harsher test minus cold, worst marginal cell of every cause | ss_cold (worst), 1.8 V | +0.54 mV (open) | tracking, four corners |
+| Screen errors, weak cells caught, good cells written | tt, 2 us test clock | 1 (open), 3, 2 | screen, tt |
 | Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.13 mV | screen, tt |
-| Rail past its final level on entry, codes in use | ff_hot (worst) | 3.42 mV | entry, five corners |
-| Settling to 2 mV after TPG or TPU rises, codes in use | sf_hot (slowest) | 6.66 us | entry, five corners |
+| Rail past its final level on entry, codes in use | ff_hot (worst) | 6.10 mV | entry, five corners |
+| Settling to 2 mV after TPG or TPU rises, codes in use | sf_hot (slowest) | 6.64 us | entry, five corners |
 | Rail past its final level on entry, code 7 | ff_hot (worst) | 20.6 and 22.5 mV | entry, five corners |
-| Model against transistors, each margin | ss_cold (worst) | 0.57 mV | model, five corners |
-| Model against transistors, signed difference | ss_cold (worst) | 0.79 mV | model, five corners |
-| Overscreened fraction, model | fs_cold (worst) | 1.08 % | model |
+| Model against transistors, each margin | ss_cold (worst) | 0.59 mV | model, five corners |
+| Model against transistors, signed difference | sf_hot (worst) | 0.56 mV | model, five corners |
+| Overscreened fraction, model | fs_cold and sf_hot (judged), ff_hot | 0, 0, 1.33 % | model |
 | Bitline capacitance, array alone | ss_cold (worst) | 15.82 fF | array configuration |
 | March C- bench failures and unknown outputs after reset | RTL | 0 and 0 | march |
-| Controller flow violations, setup and hold slack | slow and fast Liberty, 5 % derate | 0, 10.11 ns, 0.17 ns | flow |
+| Controller flow violations, setup and hold slack | slow and fast Liberty, 5 % derate | 0, 9.93 ns, 0.16 ns | flow |
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt |
 | Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt |
 
