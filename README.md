@@ -480,7 +480,8 @@ weak cells read their 0 as a 1 through the sense amplifier (they draw about
 and closes a bench switch across the contact resistor, and judges the writes
 alone.
 
-At tt the bench gives one screen error (SCREENRUN). All three weak cells are
+At tt the bench gives one screen error (CI run of commit f55ee38, rail error
+0.13 mV). All three weak cells are
 caught and both good cells are written. The error is the contact cell's
 write at code 0 with TPG high, which is a normal write with a 1 us wordline.
 The write driver holds the high bitline only through the NMOS write switch,
