@@ -38,12 +38,16 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 ## Results
 
 The figures below are from the CI run of 23 December 2026 on a fresh clone of
-commit 47da46b (`bash .ci/run`, which calls `make test`): SIGNOFF PASS for the
-array configuration and for the macro, in 26.3 minutes and 157.3 CPU-minutes
-on 8 cores. Every bench that holds the array simulated the extracted array
-(the drawn layout with its wire capacitance), and the periphery is the
-schematic. The model's figures are the yield model's, with its inputs from
-transistor sweeps on a one-column slice at the same corner.
+commit f55ee38 (`bash .ci/run`, which calls `make test`): SIGNOFF PASS for the
+array configuration and SIGNOFF OPEN for the macro, with only the two rows of
+the open list failing (screen_errors and tracking_escape at ss_cold), in 42.9
+minutes and 226.3 CPU-minutes on 8 cores. That run shared the machine with
+other simulations for its first 23 minutes and ran short of memory, and it is
+over the 35 minutes and 220 CPU-minutes that CI must fit. Every bench that
+holds the array simulated the extracted array (the drawn layout with its wire
+capacitance), and the periphery is the schematic. The model's figures are the
+yield model's, with its inputs from transistor sweeps on a one-column slice at
+the same corner.
 
 | Row | Limit | Worst corner, extracted array |
 |---|---|---|
