@@ -249,8 +249,9 @@ Note that every marginal cell in this table also fails reads, at every
 temperature. A weak pass gate that fails to write at -40 C draws about 5 uA
 of read current against 152 uA for the nominal cell, and a bitline contact
 above about 86 kOhm or a storage-node contact above about 36 kOhm cannot
-build the sense amplifier's needed split before the replica trips (yield
-model, below). For this cell the normal read test at 25 C already rejects
+build the sense amplifier's needed split before the replica trips (read-current
+runs of the model's read side at tt on commit 92dd588, 23 December 2026; the
+pass-gate figure is also printed by the model bench in CI). For this cell the normal read test at 25 C already rejects
 every cell of these causes that the write screen is aimed at.
 
 ### Margin measurement
