@@ -137,23 +137,29 @@ def pwl(points):
     return text
 
 
-def sources(accesses, rng, tail_cycles=2, deselect=False):
+def schedule(accesses, rng):
+    """When each cycle's inputs change, and to what."""
+    return [(change_time(cycle), levels(access, rng)) for cycle, access in enumerate(accesses)]
+
+
+def sources(accesses, rng, tail_cycles=2, deselect=False, plan=None):
     """PWL sources for every input, as the lines of a deck.
 
     With deselect, CE falls for the tail cycles and the other pins hold, so
-    the edge that captures the last read starts no access of its own."""
+    the edge that captures the last read starts no access of its own. A plan
+    from schedule() may be given in place of the accesses' own timing."""
+    plan = plan or schedule(accesses, rng)
     waves = {pin: [(0.0, 0)] for pin in PIN_ORDER}
-    stop = edge_time(len(accesses) + tail_cycles)
-    for cycle, access in enumerate(accesses):
-        moment = change_time(cycle)
-        for pin, level in levels(access, rng).items():
+    stop = edge_time(len(plan) + tail_cycles)
+    for moment, values in plan:
+        for pin, level in values.items():
             last = waves[pin][-1][1]
             if level != last:
                 waves[pin] += [(moment, last), (moment + EDGE, level)]
     if deselect and waves["CE"][-1][1] == 1:
-        moment = change_time(len(accesses))
+        moment = change_time(len(plan))
         waves["CE"] += [(moment, 1), (moment + EDGE, 0)]
-    for cycle in range(len(accesses) + tail_cycles):
+    for cycle in range(len(plan) + tail_cycles):
         rise = edge_time(cycle)
         waves["CLK"] += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
     lines = ["* INPUT SOURCES AND KIT BUFFERS"]
@@ -305,15 +311,24 @@ def group_currents(prefix, start, stop):
 
 
 def supply():
+    """The same words twice in one run, first with each write's inputs at the setup
+    limit, then, after one repeat of the last read, with every input changing just
+    after the edge before, as flip-flops on CLK drive them. The row takes the larger
+    current of the two."""
     rng = random.Random(SEED + 2)
     accesses = supply_accesses(rng)
-    stimulus, stop = sources(accesses, rng, tail_cycles=1)
-    start = edge_time(3)
+    setup_plan = schedule(accesses, rng)
+    repeat = [(change_time(len(setup_plan)), setup_plan[-1][1])]
+    held = len(setup_plan) + 1
+    flop_plan = [(edge_time(held + cycle - 1) + HOLD, values) for cycle, (_, values) in enumerate(setup_plan)]
+    stimulus, stop = sources(accesses, rng, tail_cycles=1, plan=setup_plan + repeat + flop_plan)
     lines = header("PEAT supply: alternating write and read at 50 MHz, current of each block group", "supply")
     lines += [*group_sources(), *macro(core=True), *capture_flops(), *stimulus, "",
-              ".control", *save("v(VDD)", *(f"i(V{group})" for group, _ in GROUPS)), f"tran 0.05n {stop:.1f}n 0 0.5n uic",
-              *group_currents("idd", start, start + 16 * PERIOD),
-              ".endc"]
+              ".control", *save("v(VDD)", *(f"i(V{group})" for group, _ in GROUPS)), f"tran 0.05n {stop:.1f}n 0 0.5n uic"]
+    for prefix, first in (("idd_setup", 0), ("idd_flop", held)):
+        start = edge_time(first + 3)
+        lines += group_currents(prefix, start, start + 16 * PERIOD)
+    lines += ["let idd_ua = max(idd_setup_ua, idd_flop_ua)", 'echo "idd_ua = $&idd_ua"', ".endc"]
     write("supply", lines)
 
 
