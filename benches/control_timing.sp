@@ -12,7 +12,9 @@ VARR VARR 0 {vdd}
 
 * CLOCK AND INPUTS
 * Each input moves from v0 to v1 at its own time t (source 50 %), so several searches share a run.
-VCLK CLK_S 0 pwl(0 0 1.95n 0 2.05n {vdd} 5.95n {vdd} 6.05n 0 7.95n 0 8.05n {vdd} 11.95n {vdd} 12.05n 0)
+* CLK is high and low for the 10 ns minimum, since the CE and WE latch reopens only once
+* precharge is back, about 2.2 ns after CLK falls at ss_cold.
+VCLK CLK_S 0 pwl(0 0 1.95n 0 2.05n {vdd} 11.95n {vdd} 12.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0)
 XBCLK CLK_S 0 0 VBUF VBUF CLK sky130_fd_sc_hd__buf_2
 .param tCE=50n v0CE=0 v1CE=0
 VCE CE_S 0 pwl(0 {v0CE} {tCE-0.05n} {v0CE} {tCE+0.05n} {v1CE})
@@ -119,7 +121,7 @@ CRBL RBL 0 15.4f
 CRWL RWL 0 3f
 CROWEN ROWEN 0 17f
 
-.tran 10p 12.5n 0 10p
+.tran 10p 26.5n 0 10p
 
 .control
 * Vectors made now live in the const plot and survive destroy.
@@ -326,67 +328,67 @@ let lo7 = -0.8n
 let hi7 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tA1 = $&mid0
-  let mid1 = 8n + (lo1 + hi1)/2
+  let mid1 = 22n + (lo1 + hi1)/2
   alterparam tA2 = $&mid1
-  let mid2 = 8n + (lo2 + hi2)/2
+  let mid2 = 22n + (lo2 + hi2)/2
   alterparam tA3 = $&mid2
-  let mid3 = 8n + (lo3 + hi3)/2
+  let mid3 = 22n + (lo3 + hi3)/2
   alterparam tA4 = $&mid3
-  let mid4 = 8n + (lo4 + hi4)/2
+  let mid4 = 22n + (lo4 + hi4)/2
   alterparam tDIN0 = $&mid4
-  let mid5 = 8n + (lo5 + hi5)/2
+  let mid5 = 22n + (lo5 + hi5)/2
   alterparam tDIN1 = $&mid5
-  let mid6 = 8n + (lo6 + hi6)/2
+  let mid6 = 22n + (lo6 + hi6)/2
   alterparam tDIN2 = $&mid6
-  let mid7 = 8n + (lo7 + hi7)/2
+  let mid7 = 22n + (lo7 + hi7)/2
   alterparam tDIN3 = $&mid7
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 min v(RA1) from=9n to=11.8n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 min v(RA1) from=23n to=25.8n
   if ob0 > 0.9*vd
     let lo0 = (lo0 + hi0)/2
   else
     let hi0 = (lo0 + hi0)/2
   end
-  meas tran ob1 max v(RA2) from=8n to=11.8n
+  meas tran ob1 max v(RA2) from=22n to=25.8n
   if ob1 < 0.1*vd
     let hi1 = (lo1 + hi1)/2
   else
     let lo1 = (lo1 + hi1)/2
   end
-  meas tran ob2 max v(RA3) from=9n to=11.8n
+  meas tran ob2 max v(RA3) from=23n to=25.8n
   if ob2 < 0.1*vd
     let lo2 = (lo2 + hi2)/2
   else
     let hi2 = (lo2 + hi2)/2
   end
-  meas tran ob3 min v(RA4) from=8n to=11.8n
+  meas tran ob3 min v(RA4) from=22n to=25.8n
   if ob3 > 0.9*vd
     let hi3 = (lo3 + hi3)/2
   else
     let lo3 = (lo3 + hi3)/2
   end
-  meas tran ob4 min v(D0) from=9n to=11.8n
+  meas tran ob4 min v(D0) from=23n to=25.8n
   if ob4 > 0.9*vd
     let lo4 = (lo4 + hi4)/2
   else
     let hi4 = (lo4 + hi4)/2
   end
-  meas tran ob5 max v(D1) from=8n to=11.8n
+  meas tran ob5 max v(D1) from=22n to=25.8n
   if ob5 < 0.1*vd
     let hi5 = (lo5 + hi5)/2
   else
     let lo5 = (lo5 + hi5)/2
   end
-  meas tran ob6 max v(D2) from=9n to=11.8n
+  meas tran ob6 max v(D2) from=23n to=25.8n
   if ob6 < 0.1*vd
     let lo6 = (lo6 + hi6)/2
   else
     let hi6 = (lo6 + hi6)/2
   end
-  meas tran ob7 min v(D3) from=8n to=11.8n
+  meas tran ob7 min v(D3) from=22n to=25.8n
   if ob7 > 0.9*vd
     let hi7 = (lo7 + hi7)/2
   else
@@ -421,11 +423,11 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tCE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 min v(PCB) from=9.5n to=11.8n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 min v(PCB) from=23.5n to=25.8n
   if ob0 > 0.9*vd
     let lo0 = (lo0 + hi0)/2
   else
@@ -446,12 +448,12 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tWE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(WDEN) from=8n to=12n
-  meas tran ox0 max v(SAE) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(WDEN) from=22n to=26n
+  meas tran ox0 max v(SAE) from=22n to=26n
   if ob0 > 0.9*vd & ox0 < 0.1*vd
     let lo0 = (lo0 + hi0)/2
   else
@@ -472,11 +474,11 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tCE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(PCB) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(PCB) from=22n to=26n
   if ob0 < 0.1*vd
     let hi0 = (lo0 + hi0)/2
   else
@@ -497,12 +499,12 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tWE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(SAE) from=8n to=12n
-  meas tran ox0 max v(WDEN) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(SAE) from=22n to=26n
+  meas tran ox0 max v(WDEN) from=22n to=26n
   if ob0 > 0.9*vd & ox0 < 0.1*vd
     let hi0 = (lo0 + hi0)/2
   else
@@ -523,11 +525,11 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tCE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(PCB) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(PCB) from=22n to=26n
   if ob0 < 0.1*vd
     let lo0 = (lo0 + hi0)/2
   else
@@ -548,12 +550,12 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tWE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(SAE) from=8n to=12n
-  meas tran ox0 max v(WDEN) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(SAE) from=22n to=26n
+  meas tran ox0 max v(WDEN) from=22n to=26n
   if ob0 > 0.9*vd & ox0 < 0.1*vd
     let lo0 = (lo0 + hi0)/2
   else
@@ -574,11 +576,11 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tCE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 min v(PCB) from=9.5n to=11.8n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 min v(PCB) from=23.5n to=25.8n
   if ob0 > 0.9*vd
     let hi0 = (lo0 + hi0)/2
   else
@@ -599,12 +601,12 @@ let lo0 = -0.8n
 let hi0 = 0.8n
 let step = 0
 while step < 7
-  let mid0 = 8n + (lo0 + hi0)/2
+  let mid0 = 22n + (lo0 + hi0)/2
   alterparam tWE = $&mid0
   reset
-  tran 10p 12.5n 0 10p
-  meas tran ob0 max v(WDEN) from=8n to=12n
-  meas tran ox0 max v(SAE) from=8n to=12n
+  tran 10p 26.5n 0 10p
+  meas tran ob0 max v(WDEN) from=22n to=26n
+  meas tran ox0 max v(SAE) from=22n to=26n
   if ob0 > 0.9*vd & ox0 < 0.1*vd
     let hi0 = (lo0 + hi0)/2
   else
