@@ -502,10 +502,10 @@ reviewer who had only the specification, the plan and those figures
      - The datasheet's hold times came from tt and ss_cold, while hold is
        worst at the fast corners.
      - minor
-     - control_timing was run at tt, ss_cold, ff_hot, ff at 1.62 V and
-       -40 C, fs_cold and sf_hot. The worst hold is 1.8 ps (DIN, ff_hot).
-     - Datasheet timing table. The same runs found WE rising needs 842 ps of
-       setup at ss_cold against the 0.8 ns the benches drive, which is open.
+     - control_timing runs at tt, ss_cold, ff_hot, ff at 1.62 V and -40 C,
+       fs_cold and sf_hot.
+     - Datasheet timing table, from control_timing with CLK high and low for
+       10 ns.
    * - 41
      - "The lowest pair" that catches every cause is met by k_PG = 0 and
        k_PU = 5, which puts the pull-up test 44 to 55 mV harsher than the cold
@@ -542,3 +542,9 @@ reviewer who had only the specification, the plan and those figures
      - A cell is good only when it writes at -40, 25 and 125 C, and guard
        windows are given for each cause at every judged corner.
      - Not yet (model_causes).
+   * - 45
+     - WE raised during a read by flip-flops on CLK passed the CE and WE
+       latch as CLK fell, while WLEN held, and pulsed WDEN (100.7 uA).
+     - minor
+     - The latch opens only once PCB is low.
+     - supply bench, both input timings.

@@ -62,7 +62,7 @@ the same corner.
 | Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) |
 | Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) |
 | DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) |
-| Supply current, 50 MHz | at most 100 uA | 96.1 uA (tt) |
+| Supply current, 50 MHz | at most 100 uA | 96.59 uA (tt, the larger of the two input timings, supply bench on commit ea77ad3) |
 | Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) |
 | Tracking, pass-gate test, k_PG = 4 | within 40 mV | 30.87 mV (fs_cold), 30.70 mV (sf_hot) |
 | Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.62 mV (ss_cold) |
@@ -82,9 +82,14 @@ in the replica column of the layout, TCODE1 and TCODE2 swapped in the step
 generator's decode, and a March down element that skips word 0) were each
 caught in the same run.
 
-Supply at tt is 96.1 uA: control 41.2 uA, array and precharge 28.5 uA, write
-drivers 10.7 uA, sense and output 6.6 uA, wordline rail and step generator
-4.6 uA, and decoder 4.4 uA. Reads still take every bitline of the row to near
+The supply testbench makes the same accesses twice in one run, first with
+each write's inputs at the setup limit and then with every input changing
+0.3 ns after the edge before, as flip-flops on CLK drive them, and the row
+takes the larger. At tt they draw 96.59 and 92.13 uA (`signoff sim
+signoff/peat.toml supply --corner tt` on commit ea77ad3, 24 December 2026).
+The first splits into control 41.73 uA, array and precharge 28.52 uA, write
+drivers 10.59 uA, sense and output 6.69 uA, wordline rail and step generator
+4.64 uA, and decoder 4.42 uA. Reads still take every bitline of the row to near
 0 V, because the wordline needs about 400 ps to fall after the replica trips
 while a bitline falls at about 5.5 mV/ps. The architecture's target of 85 uA
 is not reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense

@@ -45,7 +45,6 @@ write of the pattern and access runs is made at one of the two limits.
 | Clock period, normal mode | 20 | | ns |
 | Clock high and low time, normal mode | 10 | | ns |
 | Setup of every input before CLK rises | 0.8 | | ns |
-| Setup of WE rising at ss_cold (open, see below) | 0.85 | | ns |
 | Hold of every input after CLK rises | 0.3 | | ns |
 | Clock to valid DOUT, worst corner | | 6 | ns |
 | Clock high and low time, test modes | 1 | | us |
@@ -60,38 +59,32 @@ on reads that flip every bit (access testbench, CI run of commit 47da46b, 23 Dec
 
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
-The control testbench measured the setup and hold of each input by bisection
-(`signoff sim signoff/peat.toml control_timing --corner C`, commit 724ae99,
-23 December 2026, ff at -40 C with `--corner ff_hot --at vdd=1.62 --at temp=-40`).
-A positive hold is a time the input must stay after CLK, and a negative one
-means it may change before CLK.
+The control timing testbench measured the setup and hold of each input by
+bisection, with CLK high and low for 10 ns (`signoff sim signoff/peat.toml
+control_timing --corner C`, commit ea77ad3, 24 December 2026, ff at -40 C with
+`--corner ff_hot --at vdd=1.62 --at temp=-40`). A positive hold is a time the
+input must stay after CLK, and a negative one means it may change before CLK.
 
 | Input | tt | ss_cold | ff_hot | ff, 1.62 V, -40 C | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| Setup CE | 194 ps | 370 ps | 130 ps | 210 ps | 209 ps | 236 ps |
-| Setup WE | 225 ps | 842 ps | 161 ps | 216 ps | 265 ps | 256 ps |
-| Setup A4..A0 | 113 ps | 279 ps | 48 ps | 141 ps | 115 ps | 156 ps |
-| Setup DIN7..DIN0 | 88 ps | 242 ps | 36 ps | 116 ps | 90 ps | 118 ps |
-| Hold CE | -57 ps | -70 ps | -43 ps | -35 ps | -59 ps | -61 ps |
-| Hold WE | -175 ps | -292 ps | -123 ps | -179 ps | -190 ps | -231 ps |
-| Hold A4..A0 | -25 ps | -42 ps | -11 ps | -16 ps | -40 ps | -18 ps |
-| Hold DIN7..DIN0 | -13 ps | -29 ps | 1.8 ps | -3.4 ps | -27 ps | -6 ps |
+| Setup CE | 198 ps | 376 ps | 133 ps | 214 ps | 225 ps | 241 ps |
+| Setup WE | 179 ps | 297 ps | 127 ps | 182 ps | 193 ps | 235 ps |
+| Setup A4..A0 | 116 ps | 272 ps | 51 ps | 132 ps | 118 ps | 148 ps |
+| Setup DIN7..DIN0 | 91 ps | 234 ps | 39 ps | 107 ps | 81 ps | 123 ps |
+| Hold CE | -60 ps | -76 ps | -46 ps | -51 ps | -62 ps | -66 ps |
+| Hold WE | -129 ps | -222 ps | -77 ps | -120 ps | -143 ps | -148 ps |
+| Hold A4..A0 | -29 ps | -34 ps | -14 ps | -7 ps | -43 ps | -10 ps |
+| Hold DIN7..DIN0 | -16 ps | -22 ps | -1.3 ps | -7 ps | -31 ps | 2.5 ps |
 
-The worst hold is DIN at ff_hot, 1.8 ps, well inside the 0.3 ns of the table
-above. The worst setup is WE rising (a read followed by a write) at ss_cold,
-842 ps, which is over the 0.8 ns of the table. In that search the bench
-counted as failures several offsets at which the access first resolved as a
-read or as both a read and a write, and at which WDEN was still rising at the
-end of the 4 ns window it judges. Widening the CE and WE gate and latch input
-devices two to three times left the figure at 841 ps, so the limit is not the
-speed of that path. The case is open, and until it is resolved WE must rise
-0.85 ns before CLK at the slow corner.
+The worst hold is DIN at sf_hot, 2.5 ps, and the worst setup is CE at
+ss_cold, 376 ps, both well inside the limits of the table above.
 
 ## Normal operation
 
 At the rising edge the input flip-flops take CE, WE and the address. The DIN
 flip-flops are clocked only on writes, through a clock gate whose latch is
-transparent while CLK is low, so DIN is taken one gate delay after CLK. The
+transparent while CLK is low and precharge is on, so DIN is taken one gate
+delay after CLK. The
 precharge then ends and the selected wordline rises. The read switches are
 open between reads, and the sense nodes are held at VDD by their own pull-ups
 while PCB is low. On a read the selected column's switch closes as the wordline
@@ -310,7 +303,7 @@ extracted array in every testbench that holds it, unless another run is named.
 | Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
 | Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
 | Read errors | 20 mismatch samples at tt and fs_cold | 0 | access |
-| Supply current, alternating write and read at 50 MHz | tt | 96.1 uA | supply, tt |
+| Supply current, alternating write and read at 50 MHz | tt, the larger of the two input timings | 96.59 uA | supply, tt, commit ea77ad3 |
 | Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
@@ -335,15 +328,22 @@ extracted array in every testbench that holds it, unless another run is named.
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt |
 | Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt |
 
-| Group | Supply at 50 MHz, tt | Standby, ff_hot |
-|---|---|---|
-| Control | 41.2 uA | 0.32 uA |
-| Array and precharge | 28.5 uA | 0.09 uA |
-| Write drivers | 10.7 uA | 0.11 uA |
-| Sense and output | 6.6 uA | 0.25 uA |
-| Step generator and wordline rail | 4.6 uA | 0.22 uA |
-| Decoder | 4.4 uA | 0.09 uA |
-| Total | 96.1 uA | 1.07 uA |
+The supply testbench makes the same accesses twice in one run. In the first
+pass each write's inputs change 0.8 ns before its edge and each read's 0.3 ns
+after the edge before. In the second every input changes 0.3 ns after the edge
+before, as flip-flops on CLK drive them. The supply columns below are from the
+supply testbench at tt on commit ea77ad3 (24 December 2026), and the standby
+column from the CI run above.
+
+| Group | Supply at 50 MHz, tt, writes at the setup limit | Supply at 50 MHz, tt, inputs from flip-flops | Standby, ff_hot |
+|---|---|---|---|
+| Control | 41.73 uA | 41.57 uA | 0.32 uA |
+| Array and precharge | 28.52 uA | 26.85 uA | 0.09 uA |
+| Write drivers | 10.59 uA | 8.02 uA | 0.11 uA |
+| Sense and output | 6.69 uA | 6.63 uA | 0.25 uA |
+| Step generator and wordline rail | 4.64 uA | 4.63 uA | 0.22 uA |
+| Decoder | 4.42 uA | 4.44 uA | 0.09 uA |
+| Total | 96.59 uA | 92.13 uA | 1.07 uA |
 
 ## Area
 

@@ -104,7 +104,8 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 
 ## Input timing
 
-- At ss_cold the control testbench gives 842 ps of setup for WE rising (a read followed by a write), over the 0.8 ns the macro is driven with. Within 0.6 ns of the edge at the source the access resolved as a read, as a read and a write together, or as a write whose WDEN was still rising at the end of the 4 ns window that the bench judges. We widened the NAND of CE and WE (0.42 to 0.84 um), the latch's input PMOS (0.64 to 1.26 um) and the RD pull-down (0.42 to 0.84 um) on a copy of the tree, and the ss_cold run gave 841 ps, so the limit is not that path. The change was not kept, and the case is open.
+- At ss_cold the control timing testbench gave 842 ps of setup for WE rising (a read followed by a write), over the 0.8 ns the macro is driven with. Within 0.6 ns of the edge at the source the access resolved as a read, as a read and a write together, or as a write whose WDEN was still rising at the end of the 4 ns window that the bench judges. We widened the NAND of CE and WE (0.42 to 0.84 um), the latch's input PMOS (0.64 to 1.26 um) and the RD pull-down (0.42 to 0.84 um) on a copy of the tree, and the ss_cold run gave 841 ps. The cause was the testbench. Its CLK was low for 2 ns between the two edges, against the 10 ns minimum, and at ss_cold PCB falls about 2.2 ns after CLK, so the first read had not finished when the second edge came. Every offset of the search failed, and 842 ps is the bound of its window. The testbench now runs CLK high and low for 10 ns, and the same circuit gives 379 ps there (control timing testbench of commit ea77ad3 on the control of commit 7105796, ss_cold).
+- With every input changing 0.3 ns after the edge before, as flip-flops on CLK drive them, the supply testbench drew 100.67 uA at tt against 96.08 uA with each write's inputs at the setup limit. WE rose during a read, and the CE and WE latch, open from the falling edge of CLK, raised LW about 0.4 ns after CLK fell, while the read still held WLEN. WDEN, which is WLD2 and LW, then rose to 1.66 V after every read that preceded a write, and every write driver pulled one output to VBLL and charged it back (hand run of the supply deck at tt with WDEN saved). The benches that changed inputs just after an edge did not measure supply current. The latch now runs on LCK, which is CLK or PCB, so it opens only once precharge is back, about 1.4 ns after CLK falls at tt, and LW and RD hold for the whole access. WDEN now stays below 1 mV in every read, no read of either timing returns a wrong bit (hand run of the supply deck at tt), and the supply bench gives 96.59 and 92.13 uA for the two timings (supply at tt, commit ea77ad3). A first cut kept CLK on the latch and put PCB-gated devices in series with its input stack. That cost about 100 ps of WE setup at ss_cold (hand scan in 50 ps steps), and 63 ps with the series devices widened to 4 and 2 um (control timing at ss_cold), so it was not kept. The LCK latch closes one NOR and one inverter after CLK, which moves WE's setup earlier by 21 to 82 ps and its hold later by 46 to 83 ps over the six corners of the timing table, and the worst hold is now DIN at sf_hot (2.5 ps).
 
 ## Tracking across the supply
 
