@@ -548,3 +548,9 @@ reviewer who had only the specification, the plan and those figures
      - minor
      - The latch opens only once PCB is low.
      - supply bench, both input timings.
+   * - 46
+     - Two datasheet tables gave k_PG = 3, one step milder than the chosen 4,
+       and the opening paragraphs claimed cold coverage at any supply.
+     - minor
+     - Both tables give 4, and the claim names the tester's supply.
+     - Datasheet, README.

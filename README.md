@@ -5,9 +5,9 @@ packet buffer of a 2.4 GHz radio. Its special feature is a pseudo-low-temperatur
 write screen. At 25 C and 1.8 V a tester weakens every write by a small step,
 either by lowering the wordline supply (pass-gate test) or by raising the
 write drivers' low bitline level (pull-up test), so that a cell that would fail
-to write at -40 C already fails on a room-temperature tester. The technique
-follows Cost-effective Test Screening Circuits for High-reliable Embedded SRAMs
-(K. Nii, Y. Yokoyama, K. Kobayashi), Section 2.
+to write at -40 C at the tester's supply already fails on a room-temperature
+tester. The technique follows Cost-effective Test Screening Circuits for
+High-reliable Embedded SRAMs (K. Nii, Y. Yokoyama, K. Kobayashi), Section 2.
 
 Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and
 res_high_po devices. The supply range is 1.62 to 1.98 V and the temperature
@@ -52,7 +52,7 @@ the same corner.
 | Row | Limit | Worst corner, extracted array |
 |---|---|---|
 | Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) |
-| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt |
+| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt, on reads that flip every bit, each DOUT on a flip-flop's D input |
 | Read errors, access bench and 20 mismatch samples | 0 | 0 |
 | Split at SAE, access bench | at least 100 mV (plan) | 418 mV (ss_cold), 409 mV worst of 20 samples (fs_cold) |
 | Read SNM | at least 120 mV | 226.6 mV (sf_hot) |
@@ -62,7 +62,7 @@ the same corner.
 | Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) |
 | Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) |
 | DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) |
-| Supply current, 50 MHz | at most 100 uA | 96.59 uA (tt, the larger of the two input timings, supply bench on commit ea77ad3) |
+| Supply current, 50 MHz | at most 100 uA | 96.59 uA (tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input, supply bench on commit ea77ad3) |
 | Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) |
 | Tracking, pass-gate test, k_PG = 4 | within 40 mV | 30.87 mV (fs_cold), 30.70 mV (sf_hot) |
 | Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.62 mV (ss_cold) |
@@ -82,25 +82,29 @@ in the replica column of the layout, TCODE1 and TCODE2 swapped in the step
 generator's decode, and a March down element that skips word 0) were each
 caught in the same run.
 
-The supply testbench makes the same accesses twice in one run, first with
-each write's inputs at the setup limit and then with every input changing
-0.3 ns after the edge before, as flip-flops on CLK drive them, and the row
-takes the larger. At tt they draw 96.59 and 92.13 uA (`signoff sim
-signoff/peat.toml supply --corner tt` on commit ea77ad3, 24 December 2026).
-The first splits into control 41.73 uA, array and precharge 28.52 uA, write
-drivers 10.59 uA, sense and output 6.69 uA, wordline rail and step generator
-4.64 uA, and decoder 4.42 uA. Reads still take every bitline of the row to near
-0 V, because the wordline needs about 400 ps to fall after the replica trips
-while a bitline falls at about 5.5 mV/ps. The architecture's target of 85 uA
-is not reached. Standby leakage at ff_hot is 1.07 uA: control 0.32 uA, sense
-0.25 uA, step generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and
-decoder 0.09 uA.
+The supply testbench writes eight random words at random addresses, drawn with
+a fixed seed, and reads each back at once, with each DOUT on the D input of a
+flip-flop (sky130_fd_sc_hd__dfxtp_1), and averages the supplies over those 16
+accesses. It makes the same accesses twice in one run, first with each write's
+inputs at the setup limit (0.8 ns) and each read's 0.3 ns after the edge
+before, then with every input changing 0.3 ns after the edge before, as
+flip-flops on CLK drive them, and the row takes the larger. At tt they draw
+96.59 and 92.13 uA (`signoff sim signoff/peat.toml supply --corner tt` on
+commit ea77ad3, 24 December 2026). The first splits into control 41.73 uA,
+array and precharge 28.52 uA, write drivers 10.59 uA, sense and output 6.69
+uA, wordline rail and step generator 4.64 uA, and decoder 4.42 uA. Reads still
+take every bitline of the row to near 0 V, because the wordline needs about
+400 ps to fall after the replica trips while a bitline falls at about 5.5
+mV/ps. The architecture's target of 85 uA is not reached. Standby leakage at
+ff_hot is 1.07 uA (CI run above): control 0.32 uA, sense 0.25 uA, step
+generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and decoder 0.09 uA.
 
 The same tree with the schematic array, which carries no wire capacitance at
 all, was last run on commit cb681ae (`signoff sim signoff/peat.toml pattern access tracking step screen supply standby loop read_snm --schematic --samples 0 -j 5 --out build/signoff/schematic`,
 before the codes moved to 3, which the normal-mode benches do not use): 0 pattern errors at every corner,
-clock to DOUT 3.17 ns at ss_cold and 1.90 ns at tt, supply 74.8 uA and
-standby 1.07 uA. The wires of the drawn array cost 21 uA of supply, most of
+clock to DOUT 3.17 ns at ss_cold and 1.90 ns at tt, supply 74.8 uA (the
+supply bench of that tree, which made only the pass with writes at the setup
+limit) and standby 1.07 uA. The wires of the drawn array cost 21 uA of supply, most of
 it in the bitlines (13.6 against 28.5 uA in the array group).
 
 The tracking bench was also run with 20 mismatch samples at tt outside CI,
@@ -439,7 +443,8 @@ recharged through the precharged bitlines. Each line carries 16 switch gates
 and 90 um of wire, about 3 uA at 50 MHz, so holding the switches open between
 reads (one line swings on a read, none on a write) and precharging the sense
 nodes from PCB cut the supply at tt from 101.8 to 96.1 uA (supply bench with
-the schematic periphery and the extracted array; the same in the CI run above).
+the schematic periphery and the extracted array, writes at the setup limit,
+the same in the CI run above).
 
 The split at SAE is 584 mV at tt, 418 mV at ss_cold and 529 mV at fs_cold, and
 409 mV in the worst of ten mismatch samples at fs_cold (access bench, CI run

@@ -3,11 +3,11 @@
 PEAT is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, built
 from hand-written transistor netlists, with a pseudo-low-temperature write
 screen. A tester at 25 C and 1.8 V weakens every write by a step of k VDD/96,
-either by lowering the wordline supply (pass-gate test) or by raising the write
-drivers' low bitline level (pull-up test), so that a cell which would fail to
-write at -40 C already fails on the warm tester. The step comes from a
-res_high_po ladder and one of two Miller buffers, which are off in normal
-mode.
+either by lowering the wordline supply (pass-gate test) or by raising the
+write drivers' low bitline level (pull-up test), so that a cell which would
+fail to write at -40 C at the tester's supply already fails on the warm
+tester. The step comes from a res_high_po ladder and one of two Miller
+buffers, which are off in normal mode.
 
 The macro holds a 16 by 16 array of 6T cells with a precharge row and a
 replica column, a row decoder with its wordline drivers on VWL, eight 2:1
@@ -51,7 +51,10 @@ write of the pattern and access runs is made at one of the two limits.
 | TPG or TPU high to the first test write | 7 | | us |
 
 Clock to valid DOUT, from CLK at half VDD to the last DOUT bit at half VDD,
-on reads that flip every bit (access testbench, CI run of commit 47da46b, 23 December 2026):
+on two reads that flip every bit, one with its inputs at the setup limit and
+one with them changing 0.3 ns after the edge before, with each DOUT on the D
+input of a flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked by CLK (access
+testbench, CI run of commit 47da46b, 23 December 2026):
 
 | Corner | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
@@ -114,7 +117,7 @@ clock.
 
 | Code | Value | Chosen by |
 |---|---|---|
-| k_PG | 3 | `make codes` at tt, 1.8 V |
+| k_PG | 4 | `make codes` at tt, 1.8 V |
 | k_PU | 3 | `make codes` at tt, 1.8 V |
 
 The first test write must come at least 7 us after TPG or TPU rises. On entry
@@ -179,6 +182,11 @@ cells, gives (CI run of commit f55ee38, 23 December 2026):
 | Read SNM sigma, model | 15.4 mV | 14.9 mV | 16.2 mV | 16.4 mV | 15.8 mV |
 | Model against transistors, worst margin / signed difference | 0.51 / 0.46 mV | 0.59 / 0.55 mV | 0.33 / 0.50 mV | 0.50 / 0.50 mV | 0.45 / 0.56 mV |
 
+Each test is judged against -40 C at the tester's own supply, so a cell that
+fails to write at -40 C only at a lower supply can pass both write tests at
+1.8 V, as 0.65 % of the model's cells do at tt and 4.3 to 4.8 % at ff_hot
+(the 1.62 V rows of the table above).
+
 The tester supply is treated in the README (section Tester supply) and in
 `doc/supply_range.md`. In short, at 1.62 V every cause's harsher test is at or
 below its own cold margin at every judged corner, at 1.98 V both resistive
@@ -219,7 +227,7 @@ which it divides from the system clock.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| K_PG | 3 | Code driven on TCODE in the pass-gate test |
+| K_PG | 4 | Code driven on TCODE in the pass-gate test |
 | K_PU | 3 | Code driven on TCODE in the pull-up test |
 | TEST_HALF_CYCLES | 50 | Test-mode CLK high and low time, in system cycles (1 us) |
 | SETTLE_CYCLES | 350 | Wait after TPG or TPU rises, in system cycles (7 us) |
@@ -300,10 +308,10 @@ extracted array in every testbench that holds it, unless another run is named.
 | Figure | Condition | Value | Run |
 |---|---|---|---|
 | Pattern bit errors | every corner | 0 | pattern, five corners |
-| Clock to valid DOUT | ss_cold (worst) | 3.51 ns | access, five corners |
+| Clock to valid DOUT | ss_cold (worst), reads that flip every bit, each DOUT on a flip-flop's D input | 3.51 ns | access, five corners |
 | Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
 | Read errors | 20 mismatch samples at tt and fs_cold | 0 | access |
-| Supply current, alternating write and read at 50 MHz | tt, the larger of the two input timings | 96.59 uA | supply, tt, commit ea77ad3 |
+| Supply current, alternating write and read at 50 MHz | tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input | 96.59 uA | supply, tt, commit ea77ad3 |
 | Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
@@ -328,12 +336,15 @@ extracted array in every testbench that holds it, unless another run is named.
 | Step generator current, normal mode | tt | 0.0003 uA | step, tt |
 | Step generator current, pass-gate and pull-up tests | tt | 74 and 816 uA | step, tt |
 
-The supply testbench makes the same accesses twice in one run. In the first
+The supply testbench writes eight random words at random addresses, drawn with
+a fixed seed, and reads each back at once, with each DOUT on the D input of a
+flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked by CLK. The average is taken over
+those 16 accesses. It makes the same accesses twice in one run. In the first
 pass each write's inputs change 0.8 ns before its edge and each read's 0.3 ns
 after the edge before. In the second every input changes 0.3 ns after the edge
-before, as flip-flops on CLK drive them. The supply columns below are from the
-supply testbench at tt on commit ea77ad3 (24 December 2026), and the standby
-column from the CI run above.
+before, as flip-flops on CLK drive them, and the row takes the larger of the
+two. The supply columns below are from the supply testbench at tt on commit
+ea77ad3 (24 December 2026), and the standby column from the CI run above.
 
 | Group | Supply at 50 MHz, tt, writes at the setup limit | Supply at 50 MHz, tt, inputs from flip-flops | Standby, ff_hot |
 |---|---|---|---|
@@ -363,15 +374,19 @@ The periphery is not drawn.
 The normal-mode margin of the nominal cell rises with temperature, by 37 mV
 from -40 C to 25 C at tt (bitcell testbench, `make plots`). At 25 C both test
 modes at code 3 bring it below its -40 C value (dashed, from the codes run).
+Code 3 is enough for the nominal and weak-pass-gate cells, and the
+bitline-contact cell sets the pass-gate code in use, k_PG = 4.
 
 ![Write margin against test code](plots/screen_codes.png)
 
 The margins at every code come from the codes testbench at tt and 1.8 V
-(`make codes`, which also draws this plot), for the nominal cell and for the
-marginal cell. The dashed lines are the normal margins at -40 C. The
-pass-gate margin falls by about 17 mV a code and the pull-up margin by about
-16 mV a code. Code 3 is the first at which both cells' test margins lie below
-their cold margins in both modes.
+(`make codes`, which also draws this plot), for the nominal cell and the
+marginal cell of each cause. The dashed lines are the normal margins at
+-40 C. The pass-gate margin falls by about 17 mV a code and the pull-up
+margin by about 16 mV a code. Code 3 is the first at which the nominal and
+weak-pass-gate cells' test margins lie below their cold margins in both
+modes. The bitline-contact cell's pass-gate margin is still above its cold
+margin at code 3 (15.2 against 9.1 mV), so that cell sets k_PG = 4.
 
 ![Step error against code](plots/step_error.png)
 
@@ -393,7 +408,9 @@ testbench, `make plots`).
 ![Model margins at -40 C](plots/model_margins.png)
 
 The -40 C normal margins of the model's 4,000 cells at tt, with the cells that
-fail the pass-gate test at k = 3 marked (`make model`).
+fail the pass-gate test at k = 3 marked (`make model`). The plot is from the
+model run of commit f9c0c39 at the earlier codes 3 and 3, before the read
+verdict, and was not redrawn.
 
 ![Array layout](plots/array_layout.png)
 
