@@ -37,13 +37,13 @@ testbenches can meter them, and `peat_macro` ties those ports to VDD.
 
 ## Results
 
-The figures below are from the CI run of 23 December 2026 on a fresh clone of
-commit f55ee38 (`bash .ci/run`, which calls `make test`): SIGNOFF PASS for the
-array configuration and SIGNOFF OPEN for the macro, with only the two rows of
-the open list failing (screen_errors and tracking_escape at ss_cold), in 42.9
-minutes and 226.3 CPU-minutes on 8 cores. That run shared the machine with
-other simulations for its first 23 minutes and ran short of memory, and it is
-over the 35 minutes and 220 CPU-minutes that CI must fit. Every bench that
+The figures below are from the CI run of 24 December 2026 on a fresh clone of
+commit 9200408 (`bash .ci/run`, which calls `make test`), with nothing else
+running on the machine: SIGNOFF PASS for the array configuration and SIGNOFF
+OPEN for the macro, with only the two rows of the open list failing
+(screen_errors and tracking_escape at ss_cold), in 42.3 minutes and 252.0
+CPU-minutes on 8 cores. That is over the 35 minutes and 220 CPU-minutes that
+CI must fit (open list). Every bench that
 holds the array simulated the extracted array (the drawn layout with its wire
 capacitance), and the periphery is the schematic. The model's figures are the
 yield model's, with its inputs from transistor sweeps on a one-column slice at
@@ -52,9 +52,9 @@ the same corner.
 | Row | Limit | Worst corner, extracted array |
 |---|---|---|
 | Pattern bit errors, every corner | 0 | 0 at all five corners (166 cycles) |
-| Clock to valid DOUT | at most 6 ns | 3.51 ns (ss_cold), 2.15 ns at tt, on reads that flip every bit, each DOUT on a flip-flop's D input |
+| Clock to valid DOUT | at most 6 ns | 3.52 ns (ss_cold), 2.14 ns at tt, on reads that flip every bit, each DOUT on a flip-flop's D input |
 | Read errors, access bench and 20 mismatch samples | 0 | 0 |
-| Split at SAE, access bench | at least 100 mV (plan) | 418 mV (ss_cold), 409 mV worst of 20 samples (fs_cold) |
+| Split at SAE, access bench | at least 100 mV (plan) | 422 mV (ss_cold), 409 mV worst of 20 samples (fs_cold) |
 | Read SNM | at least 120 mV | 226.6 mV (sf_hot) |
 | Read SNM, mean - 3 sigma, 30 samples | at least 60 mV | 148.5 mV (sf_hot) |
 | Step error, every code and buffer | at most 8 mV | 0.23 mV (fs_cold, 25 C, 1.8 V) |
@@ -62,13 +62,13 @@ the same corner.
 | Phase margin, pass-gate buffer, real rail load | at least 45 deg | 61.0 deg (ff_hot) |
 | Phase margin, pull-up buffer, real rail load | at least 45 deg | 57.8 deg (ff_hot) |
 | DC loop gain, codes 1 and 7 | at least 60 dB (plan) | 61.7 dB (sf_hot) |
-| Supply current, 50 MHz | at most 100 uA | 96.59 uA (tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input, supply bench on commit ea77ad3) |
-| Standby leakage (stretch) | at most 2 uA | 1.07 uA (ff_hot) |
+| Supply current, 50 MHz | at most 100 uA | 96.59 uA (tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input) |
+| Standby leakage (stretch) | at most 2 uA | 1.08 uA (ff_hot) |
 | Tracking, pass-gate test, k_PG = 4 | within 40 mV | 30.87 mV (fs_cold), 30.70 mV (sf_hot) |
 | Tracking, pull-up test, k_PU = 3 | within 40 mV | 14.62 mV (ss_cold) |
 | Harsher test minus cold, every cause's marginal cell | at most 0 mV (own row) | +0.54 mV (ss_cold, open), -6.67 mV (fs_cold), -24.88 mV (sf_hot), -21.2 mV (tt) |
 | Screen errors, both modes, at tt | 0 | 1 (open), with all three weak cells caught and both good cells written |
-| Test rail against its nominal level, 2 us test clock | at most 2 mV | 0.13 mV (tt) |
+| Test rail against its nominal level, 2 us test clock | at most 2 mV | 0.12 mV (tt) |
 | Rail past its final level on entry, codes in use | at most 20 mV (plan) | 6.10 mV (ff_hot) |
 | Model against transistors, each margin of 8 tail cells | at most 15 mV | 0.59 mV (ss_cold) |
 | Model against transistors, signed test-minus-cold difference | at most 3 mV | 0.56 mV (sf_hot) |
@@ -89,14 +89,14 @@ accesses. It makes the same accesses twice in one run, first with each write's
 inputs at the setup limit (0.8 ns) and each read's 0.3 ns after the edge
 before, then with every input changing 0.3 ns after the edge before, as
 flip-flops on CLK drive them, and the row takes the larger. At tt they draw
-96.59 and 92.13 uA (`signoff sim signoff/peat.toml supply --corner tt` on
-commit ea77ad3, 24 December 2026). The first splits into control 41.73 uA,
+96.59 and 92.13 uA (CI run above, and the same in `signoff sim
+signoff/peat.toml supply --corner tt` on commit ea77ad3). The first splits into control 41.73 uA,
 array and precharge 28.52 uA, write drivers 10.59 uA, sense and output 6.69
 uA, wordline rail and step generator 4.64 uA, and decoder 4.42 uA. Reads still
 take every bitline of the row to near 0 V, because the wordline needs about
 400 ps to fall after the replica trips while a bitline falls at about 5.5
 mV/ps. The architecture's target of 85 uA is not reached. Standby leakage at
-ff_hot is 1.07 uA (CI run above): control 0.32 uA, sense 0.25 uA, step
+ff_hot is 1.08 uA (CI run above): control 0.33 uA, sense 0.25 uA, step
 generator 0.22 uA, write drivers 0.11 uA, array 0.09 uA and decoder 0.09 uA.
 
 The same tree with the schematic array, which carries no wire capacitance at
@@ -335,7 +335,7 @@ normal read test and by the screen's reads in every mode, and not as an
 escape or an overscreen.
 
 At the codes in use (4 and 3) and one step milder (3 and 2), the model bench
-of the CI run above (commit f55ee38) gives:
+of the CI run of commit f55ee38 gives:
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
@@ -446,7 +446,7 @@ nodes from PCB cut the supply at tt from 101.8 to 96.1 uA (supply bench with
 the schematic periphery and the extracted array, writes at the setup limit,
 the same in the CI run above).
 
-The split at SAE is 584 mV at tt, 418 mV at ss_cold and 529 mV at fs_cold, and
+The split at SAE is 584 mV at tt, 422 mV at ss_cold and 528 mV at fs_cold, and
 409 mV in the worst of ten mismatch samples at fs_cold (access bench, CI run
 above). The bitline still swings further after SAE, because a cell pulls its
 bitline at about 5 mV/ps at tt and the wordline needs about 300 ps to fall
@@ -495,8 +495,8 @@ weak cells read their 0 as a 1 through the sense amplifier (they draw about
 and closes a bench switch across the contact resistor, and judges the writes
 alone.
 
-At tt the bench gives one screen error (CI run of commit f55ee38, rail error
-0.13 mV). All three weak cells are
+At tt the bench gives one screen error (CI run above, rail error
+0.12 mV). All three weak cells are
 caught and both good cells are written. The error is the contact cell's
 write at code 0 with TPG high, which is a normal write with a 1 us wordline.
 The write driver holds the high bitline only through the NMOS write switch,

@@ -54,11 +54,11 @@ Clock to valid DOUT, from CLK at half VDD to the last DOUT bit at half VDD,
 on two reads that flip every bit, one with its inputs at the setup limit and
 one with them changing 0.3 ns after the edge before, with each DOUT on the D
 input of a flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked by CLK (access
-testbench, CI run of commit 47da46b, 23 December 2026):
+testbench, CI run of commit 9200408, 24 December 2026):
 
 | Corner | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Clock to DOUT | 2.15 ns | 3.51 ns | 1.52 ns | 2.73 ns | 2.58 ns |
+| Clock to DOUT | 2.14 ns | 3.52 ns | 1.52 ns | 2.72 ns | 2.58 ns |
 
 The hold limit is shorter than the clock-to-output delay of a flip-flop on the
 same clock (about 0.4 ns), so the macro can be driven from flip-flops on CLK.
@@ -302,17 +302,17 @@ after the first reset edge. Both are 0 with the codes at k_PG = 4 and k_PU = 3
 
 ## Measured figures
 
-The figures come from the CI run of commit f55ee38, 23 December 2026 (`bash .ci/run`), with the
+The figures come from the CI run of commit 9200408, 24 December 2026 (`bash .ci/run`), with the
 extracted array in every testbench that holds it, unless another run is named.
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
 | Pattern bit errors | every corner | 0 | pattern, five corners |
-| Clock to valid DOUT | ss_cold (worst), reads that flip every bit, each DOUT on a flip-flop's D input | 3.51 ns | access, five corners |
-| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 418 mV, 409 mV | access |
+| Clock to valid DOUT | ss_cold (worst), reads that flip every bit, each DOUT on a flip-flop's D input | 3.52 ns | access, five corners |
+| Split at SAE | ss_cold (worst corner), 20 mismatch samples | 422 mV, 409 mV | access |
 | Read errors | 20 mismatch samples at tt and fs_cold | 0 | access |
-| Supply current, alternating write and read at 50 MHz | tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input | 96.59 uA | supply, tt, commit ea77ad3 |
-| Standby current, clock stopped | ff_hot | 1.07 uA | standby, ff_hot |
+| Supply current, alternating write and read at 50 MHz | tt, random words at random addresses each written and read back, the larger of the two input timings, each DOUT on a flip-flop's D input | 96.59 uA | supply, tt |
+| Standby current, clock stopped | ff_hot | 1.08 uA | standby, ff_hot |
 | Read SNM | sf_hot (worst) | 226.6 mV | read_snm, five corners |
 | Read SNM, mean - 3 sigma | sf_hot, 30 samples | 148.5 mV | read_snm |
 | Step error, every code and both buffers | 25 C, 1.8 V, worst section fs | 0.23 mV | step, five corners |
@@ -323,7 +323,7 @@ extracted array in every testbench that holds it, unless another run is named.
 | Tracking, pull-up test at 25 C against normal at -40 C | ss_cold, 1.8 V | 14.62 mV | tracking |
 | Harsher test minus cold, worst marginal cell of every cause | ss_cold (worst), 1.8 V | +0.54 mV (open) | tracking, four corners |
 | Screen errors, weak cells caught, good cells written | tt, 2 us test clock | 1 (open), 3, 2 | screen, tt |
-| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.13 mV | screen, tt |
+| Test rail against its nominal level before the wordline falls | tt, 2 us test clock | 0.12 mV | screen, tt |
 | Rail past its final level on entry, codes in use | ff_hot (worst) | 6.10 mV | entry, five corners |
 | Settling to 2 mV after TPG or TPU rises, codes in use | sf_hot (slowest) | 6.64 us | entry, five corners |
 | Rail past its final level on entry, code 7 | ff_hot (worst) | 20.6 and 22.5 mV | entry, five corners |
@@ -343,18 +343,18 @@ those 16 accesses. It makes the same accesses twice in one run. In the first
 pass each write's inputs change 0.8 ns before its edge and each read's 0.3 ns
 after the edge before. In the second every input changes 0.3 ns after the edge
 before, as flip-flops on CLK drive them, and the row takes the larger of the
-two. The supply columns below are from the supply testbench at tt on commit
-ea77ad3 (24 December 2026), and the standby column from the CI run above.
+two. The table is from the CI run above, and the supply columns are the same in
+the supply testbench at tt on commit ea77ad3.
 
 | Group | Supply at 50 MHz, tt, writes at the setup limit | Supply at 50 MHz, tt, inputs from flip-flops | Standby, ff_hot |
 |---|---|---|---|
-| Control | 41.73 uA | 41.57 uA | 0.32 uA |
+| Control | 41.73 uA | 41.57 uA | 0.33 uA |
 | Array and precharge | 28.52 uA | 26.85 uA | 0.09 uA |
 | Write drivers | 10.59 uA | 8.02 uA | 0.11 uA |
 | Sense and output | 6.69 uA | 6.63 uA | 0.25 uA |
 | Step generator and wordline rail | 4.64 uA | 4.63 uA | 0.22 uA |
 | Decoder | 4.42 uA | 4.44 uA | 0.09 uA |
-| Total | 96.59 uA | 92.13 uA | 1.07 uA |
+| Total | 96.59 uA | 92.13 uA | 1.08 uA |
 
 ## Area
 
