@@ -87,10 +87,9 @@ ss_cold, 376 ps, both well inside the limits of the table above.
 At the rising edge the input flip-flops take CE, WE and the address. The DIN
 flip-flops are clocked only on writes, through a clock gate whose latch is
 transparent while CLK is low and precharge is on, so DIN is taken one gate
-delay after CLK. The
-precharge then ends and the selected wordline rises. The read switches are
-open between reads, and the sense nodes are held at VDD by their own pull-ups
-while PCB is low. On a read the selected column's switch closes as the wordline
+delay after CLK. The precharge then ends and the selected wordline rises. The
+read switches are open between reads, and the sense nodes are held at VDD by
+their own pull-ups while PCB is low. On a read the selected column's switch closes as the wordline
 rises, a replica row raises RWL with the wordline, and four replica cells pull
 the replica bitline down. When it trips a skewed inverter, the selected switch
 opens again, SAE fires, the read wordline ends in its row driver, and the
